@@ -1,0 +1,50 @@
+# =============================================================================
+# Makefile  EMBER-LATCH build, demo and test
+# =============================================================================
+
+SIGNOFF  ?= signoff
+JOBS     ?= $(shell nproc)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build demo test unit clean
+
+all: build
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+build: build/el_cal_cosim.vvp
+
+build/el_cal_cosim.vvp: rtl/el_cal.sv rtl/el_cal_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Demo: whole circuit at tt
+# -----------------------------------------------------------------------------
+
+demo: build
+	$(SIGNOFF) sim signoff/ember_latch.toml function --corner tt --out build/demo > build/demo.log 2>&1 || (cat build/demo.log; exit 1)
+	@python3 tools/demo_report.py build/demo.log
+
+# -----------------------------------------------------------------------------
+# Test: own tests, sign-off of every configuration, open items
+# -----------------------------------------------------------------------------
+
+test: build
+	@status=0; \
+	python3 tests/run_tests.py || status=1; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+unit: build
+	python3 tests/run_tests.py
+
+clean:
+	rm -rf build

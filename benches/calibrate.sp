@@ -1,0 +1,58 @@
+EMBER-LATCH offset after calibration, power-down and wake
+* =============================================================================
+* calibrate.sp  Calibrate, power down, wake, then trip point at that code
+* =============================================================================
+* Edges of CLK at the source are at 2 ns + k * 5 ns. en rises at 8.5 ns
+* (E0 at k = 2, READY at k = 23), falls at 130.5 ns (PD at k = 26) and rises
+* at 150.5 ns (wake, READY at k = 31). The search then runs on the code that
+* the controller drives after the wake, so a lost code shows as the
+* untrimmed offset.
+
+.include ../ip/ember_latch.spice
+.include fixture.inc
+.include controller.inc
+.include search_input.inc
+
+.param period=5n duty=0.45 t_first=2n pulses=60 vcm=0.9
+
+vrst      rst_n   0  pwl(0 0 3n 0 3.1n {vdd})
+ven       en      0  pwl(0 0 8.5n 0 8.6n {vdd} 130.5n {vdd} 130.6n 0 150.5n 0 150.6n {vdd})
+vrecal    recal   0  0
+
+.save v(out) v(vdda) v(ready) v(trim_s) v(trim_m3) v(trim_m2) v(trim_m1) v(trim_m0)
+
+.control
+let trip = 0
+let half = 0
+let code = 0
+let code_before = 0
+let code_after = 0
+let ready_after = 0
+let t_search = 160e-9
+stop when time = 125e-9
+stop when time = $&t_search
+tran 20p 290.5n
+
+* Code before power-down
+let half = v(vdda)[0] / 2
+.include read_code.inc
+let code_before = code
+resume
+
+* Code after the wake
+.include read_code.inc
+let code_after = code
+let ready_after = v(ready)[last]
+if ready_after < half
+  echo "Error: READY is low after the wake, so no valid code is driven"
+end
+
+.include trip_search.inc
+resume
+let offset_mv = trip * 1e3
+print code_before
+print code_after
+print offset_mv
+.endc
+
+.end
