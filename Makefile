@@ -27,7 +27,7 @@ build/el_cal_cosim.vvp: rtl/el_cal.sv rtl/el_cal_cosim.sv
 
 demo: build
 	$(SIGNOFF) sim signoff/ember_latch.toml function --corner tt --out build/demo > build/demo.log 2>&1 || (cat build/demo.log; exit 1)
-	@python3 tools/demo_report.py build/demo.log
+	@grep -h -E "^(ready_cycles|code|judged|errors) |^decision at" build/demo/spec/function/tt/run.log
 
 # -----------------------------------------------------------------------------
 # Test: own tests, sign-off of every configuration, open items

@@ -16,11 +16,13 @@ EMBER-LATCH power-down current
 
 vdiff     vdiff   0  pulse(-5m 5m 4.5n 100p 100p 4.9n 10n)
 
-.tran 10p 80n
+.tran 10p 1.2u
 .save v(out) v(pd) i(vmacro)
 
-* Leakage once the internal nodes have settled
-.meas tran idd_sleep avg i(vmacro) from=60n to=80n
+* Leakage once the internal nodes have settled. Stage 1's tail node charges
+* through the input pair after the last edge, and its current falls as 1/t
+* for about a microsecond.
+.meas tran idd_sleep avg i(vmacro) from=1u to=1.2u
 .meas tran idd_na param='-idd_sleep*1e9'
 
 .end

@@ -6,9 +6,11 @@
 * ----------------------------------------------------------------------------
 * Decoder
 * ----------------------------------------------------------------------------
-* A control node low turns its capacitors on. The pull-ups are long because
-* pfet_01v8 at L = 0.15 leaks tens of nA at ff_hot. The pull-downs carry the
-* channel charge while D+ and D- fall, so they are short and scaled with the load.
+* A control node low turns its capacitors on. The pull-downs carry the channel
+* charge while D+ and D- fall, so they are short and scaled with the load.
+* The pull-ups are scaled too, because an off-state node that follows D+ or D-
+* gives an offset that changes with TRIM_S. They are at least 0.35 um long to
+* avoid the leakage of a 0.15 um pfet_01v8 at ff_hot (about 50 nA/um).
 
 * Sign inverter
 xmsn    sign_n  trim_s   vss     vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.5    ad=0.122  as=0.122  pd=1.42  ps=1.42
