@@ -50,7 +50,9 @@ if ready_cycles < 22
 end
 
 * Decisions
-let first_edge = 2
+* Before E1 the core has made no decision, and OUT may still sit where the
+* operating point left the SR latch, so judging starts at the capture of E1.
+let first_edge = 5
 let last_edge = 40
 .include judge.inc
 if judged < 16

@@ -5,7 +5,9 @@
 * a clock edge of the 5 ns clock. Each step spends one decision at -150 mV,
 * which clears OUT, and one at the trial level, whose OUT is read 2 ns ahead
 * of the following edge. An unresolved decision leaves OUT low and reads as
-* negative. Leaves the trip point in volts in the vector trip.
+* negative. Leaves the trip point in volts in the vector trip. The stops hold
+* only with reltol at 1e-4 or tighter (with ngspice's default the transient
+* runs through them), so every read checks that it was stopped in time.
 
 let lo = -80e-3
 let hi = 80e-3
@@ -24,6 +26,9 @@ while step < 13
   resume
 
   let last = length(v(out)) - 1
+  if abs(time[last] - t_search) > 0.5e-9
+    echo "Error: the transient did not stop at $&t_search s"
+  end
   let out_now = v(out)[last]
   let supply_now = v(vdda)[last]
   if out_now > supply_now / 2

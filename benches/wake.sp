@@ -49,7 +49,9 @@ foreach edge 32 40
 end
 
 * Decisions, 9 of them with READY high
-let first_edge = 2
+* Before E1 the core has made no decision, and OUT may still sit where the
+* operating point left the SR latch, so judging starts at the capture of E1.
+let first_edge = 5
 let last_edge = 42
 .include judge.inc
 if judged < 9

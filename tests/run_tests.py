@@ -59,6 +59,13 @@ def check_trip(trip_true_mv):
     return check
 
 
+def check_trip_cut_short(folder):
+    output = run_deck(trip_case(3.3e-3).replace("tran 20p 140.5n", "tran 20p 60n"), folder)
+    if "Error: the transient did not stop" not in output:
+        return "a search that ran past the transient was not reported as an error"
+    return ""
+
+
 def check_trip_outside(folder):
     output = run_deck(trip_case(0.1), folder)
     if "Error: no trip point" not in output:
@@ -88,6 +95,7 @@ TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
     "trip search fails outside its window": check_trip_outside,
+    "trip search fails past the end of the transient": check_trip_cut_short,
     "judge counts one wrong decision and one mid-rail OUT": check_judge,
     "judge fails without READY": check_judge_without_ready,
 }

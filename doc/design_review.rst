@@ -1,0 +1,178 @@
+==============================
+EMBER-LATCH design review
+==============================
+
+1. Scope
+========
+
+The plan of the macro was reviewed before design work by working concrete
+cases through it (headroom, range and timing at the worst corner, the
+controller's sequences and the CPU time of the longest run). Each finding
+below names the case that fails, its severity, the fix that was taken and the
+run or test that covers it. The status column gives the state of the
+schematic at the time of writing; a run named there is a bench of
+``signoff/ember_latch.toml``.
+
+2. Findings on the plan
+=======================
+
+The following table lists the findings on the plan's first issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Standard-threshold transmission gates are nearly off at 0.9 V at
+       ss_cold (about 9 Mohm for an nfet_01v8 of 1/0.15), so INP_I settles in
+       tens of nanoseconds and the first decisions see stale inputs.
+     - Blocks delay, function and offset rows at ss_cold
+     - LVT gates (nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 6/0.35), 4.2 kohm
+       at ss_cold.
+     - ``switch`` at three corners (row switch_ron); ``delay`` and
+       ``function`` at ss_cold
+     - see 4
+   * - R2
+     - The trim step follows I_D/g_m of the input pair and is compressed at
+       the top, so a unit sized for the first step misses 25 mV at code 15,
+       and a truncating search leaves more than 4 mV at ff_hot.
+     - Blocks trim_range and offset_trimmed
+     - Unit sized from the end points at ss_cold; a half unit on the
+       unselected bank while CAL is high makes the search round.
+     - ``trim_range`` at three corners; ``calibrate`` over 20 samples at
+       three corners. The controller bench case with an offset just under
+       one step is not built yet.
+     - see 4
+   * - R3
+     - On wake READY rose at E1, but the clock gate first fires at E2, so the
+       capture at E2 saw READY high with the decision from before
+       power-down.
+     - Breaks the READY contract
+     - One rule: READY rises at the edge whose decision is the first valid
+       one (E21 after calibration, E2 after a wake).
+     - ``wake``: READY low at the capture of each wake's E2, and the first
+       decision after each wake has the sign opposite to the last one before
+       power-down
+     - see 4
+   * - R4
+     - With nominal devices the code lands near 0, so a controller or
+       decoder that loses the code in power-down still passes.
+     - Lets broken retention pass
+     - ``calibrate`` powers down and wakes, then measures the trip point at
+       the code that the controller drives after the wake.
+     - ``calibrate`` (a lost code shows as the untrimmed offset); ``wake``
+       compares the code before and after two power-downs
+     - see 4
+   * - R5
+     - The model's delay is infinite at zero overdrive, which calibration
+       reaches.
+     - Risks logic_bench
+     - A decision whose delay exceeds the high phase leaves out unchanged.
+     - Model and controller bench, not built yet
+     - open (pending)
+   * - R6
+     - Inputs below about 0.4 mV do not resolve at ss_cold before the falling
+       edge, and LP and LN then sit near stage 3's threshold, so OUT is set
+       by a race; shorted nominal inputs land there every time.
+     - Risks function at ss_cold
+     - Stage 3 trips only when one stage 2 output leads the other by about a
+       threshold voltage (0.54 V above the metastable level at ss_cold), so
+       an unresolved decision leaves OUT as it was. The bridges use one
+       threshold at VDD/2.
+     - ``function``: OUT within 10% of a rail at every capture, including
+       the sign test; runs of one sign in the pattern
+     - see 4
+   * - R7
+     - A staircase search for the trip point after READY needs 50 to 100
+       clocks a run, which breaks the 30-minute aim of CI.
+     - Breaks the CI time aim
+     - The trip point is found by bisection inside one transient, which is
+       stopped and resumed at each step (the co-simulated controller cannot
+       be restarted by a reset).
+     - CPU time of each bench and of CI, in the design notes
+     - see 4
+   * - R8
+     - OUT was loaded by the flip-flop's D pin alone; the controller's input
+       and wire add about 5 fF and 0.1 ns at ss_cold.
+     - Minor
+     - Every bench loads OUT with sky130_fd_sc_hd__dfxtp_1, a
+       sky130_fd_sc_hd__buf_1 and 2 fF.
+     - ``delay`` at ss_cold
+     - see 4
+   * - R9
+     - Stage 2 and stage 3 take about 20 uW, not 15 uW.
+     - Minor
+     - Budget split 45, 25 and 25 uW.
+     - ``power`` at tt
+     - see 4
+   * - R10
+     - An asynchronous reset inside the clock gate's latch window can cut a
+       gated clock short; the controller's co-simulated outputs had no
+       clock-to-output delay.
+     - Minor
+     - A runt is allowed only while reset is asserted (READY low); the
+       co-simulation has a 0.3 ns output delay and every bridge explicit
+       delays.
+     - Controller bench with reset during calibration and decisions, not
+       built yet
+     - open (pending)
+
+3. Findings of the second review
+================================
+
+A second reading of the plan and the specification gave the cases below.
+Each held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R11
+     - A code found cold at low supply is kept through hours of duty
+       cycling while the die warms. The trim shift grows with I_D/g_m, so
+       the residual can pass 4 mV with READY high, and every bench
+       calibrates and measures at one corner.
+     - Risks offset_trimmed in use
+     - The controller has a recalibration input (recal) that clears the
+       valid flag. The temperature and supply change that requires it must
+       come from a bench that calibrates at one extreme and measures at the
+       other.
+     - Drift bench, not built yet
+     - open (pending)
+   * - R12
+     - No bench used the 45% duty cycle, where a macro that meets the delay
+       row leaves a wider unresolved band than the budget.
+     - Risks offset_trimmed at ss_cold
+     - ``function``, ``wake``, ``calibrate``, ``delay``, ``offset_raw`` and
+       ``trim_range`` clock at 45% duty; ``function_duty55`` repeats the
+       function bench at 55% to check precharge and reset in the shortest
+       low phase.
+     - ``function``, ``function_duty55`` (project row), ``calibrate``
+     - see 4
+   * - R13
+     - The flow has no arrival time for comp, so a slow path from the
+       comparator's output through the vote and the trim register can show
+       positive slack while the silicon stores a wrong code.
+     - Risks the flow rows
+     - The flow constrains comp with a maximum input delay of about 3.4 ns
+       and a minimum taken from the fastest ff_hot decision, both checked
+       against the transistor runs.
+     - Flow, not built yet
+     - open (pending)
+
+4. Status
+=========
+
+Filled in from the sign-off run of the schematic (see the README).
