@@ -16,7 +16,7 @@ EMBER-LATCH power-down current
 
 vdiff     vdiff   0  pulse(-5m 5m 4.5n 100p 100p 4.9n 10n)
 
-.tran 10p 1.2u
+.tran 100p 1.2u
 .save v(out) v(pd) i(vmacro)
 
 * Leakage once the internal nodes have settled. Stage 1's tail node charges

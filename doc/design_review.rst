@@ -37,7 +37,7 @@ The following table lists the findings on the plan's first issue.
        at ss_cold.
      - ``switch`` at three corners (row switch_ron); ``delay`` and
        ``function`` at ss_cold
-     - see 4
+     - passes
    * - R2
      - The trim step follows I_D/g_m of the input pair and is compressed at
        the top, so a unit sized for the first step misses 25 mV at code 15,
@@ -48,7 +48,7 @@ The following table lists the findings on the plan's first issue.
      - ``trim_range`` at three corners; ``calibrate`` over 20 samples at
        three corners. The controller bench case with an offset just under
        one step is not built yet.
-     - see 4
+     - passes; controller case open (pending)
    * - R3
      - On wake READY rose at E1, but the clock gate first fires at E2, so the
        capture at E2 saw READY high with the decision from before
@@ -59,7 +59,7 @@ The following table lists the findings on the plan's first issue.
      - ``wake``: READY low at the capture of each wake's E2, and the first
        decision after each wake has the sign opposite to the last one before
        power-down
-     - see 4
+     - passes
    * - R4
      - With nominal devices the code lands near 0, so a controller or
        decoder that loses the code in power-down still passes.
@@ -68,7 +68,7 @@ The following table lists the findings on the plan's first issue.
        the code that the controller drives after the wake.
      - ``calibrate`` (a lost code shows as the untrimmed offset); ``wake``
        compares the code before and after two power-downs
-     - see 4
+     - passes
    * - R5
      - The model's delay is infinite at zero overdrive, which calibration
        reaches.
@@ -87,7 +87,7 @@ The following table lists the findings on the plan's first issue.
        threshold at VDD/2.
      - ``function``: OUT within 10% of a rail at every capture, including
        the sign test; runs of one sign in the pattern
-     - see 4
+     - passes
    * - R7
      - A staircase search for the trip point after READY needs 50 to 100
        clocks a run, which breaks the 30-minute aim of CI.
@@ -96,7 +96,7 @@ The following table lists the findings on the plan's first issue.
        stopped and resumed at each step (the co-simulated controller cannot
        be restarted by a reset).
      - CPU time of each bench and of CI, in the design notes
-     - see 4
+     - passes
    * - R8
      - OUT was loaded by the flip-flop's D pin alone; the controller's input
        and wire add about 5 fF and 0.1 ns at ss_cold.
@@ -104,13 +104,13 @@ The following table lists the findings on the plan's first issue.
      - Every bench loads OUT with sky130_fd_sc_hd__dfxtp_1, a
        sky130_fd_sc_hd__buf_1 and 2 fF.
      - ``delay`` at ss_cold
-     - see 4
+     - passes
    * - R9
      - Stage 2 and stage 3 take about 20 uW, not 15 uW.
      - Minor
      - Budget split 45, 25 and 25 uW.
      - ``power`` at tt
-     - see 4
+     - passes
    * - R10
      - An asynchronous reset inside the clock gate's latch window can cut a
        gated clock short; the controller's co-simulated outputs had no
@@ -160,7 +160,7 @@ Each held for the plan as it stood.
        function bench at 55% to check precharge and reset in the shortest
        low phase.
      - ``function``, ``function_duty55`` (project row), ``calibrate``
-     - see 4
+     - passes
    * - R13
      - The flow has no arrival time for comp, so a slow path from the
        comparator's output through the vote and the trim register can show
@@ -175,4 +175,9 @@ Each held for the plan as it stood.
 4. Status
 =========
 
-Filled in from the sign-off run of the schematic (see the README).
+A status of passes means that the covering bench met its row at tt, ss_cold
+and ff_hot in `signoff run signoff/ember_latch.toml` on the schematic, with
+the figures given in the README (switch 1.03 kohm, delay 1.14 ns, trim range
+31.2 mV and offset after calibration within +-2.24 mV at their worst corner,
+no wrong decision in function, function_duty55 and wake, 92.3 uW at tt). A
+case marked open is listed in signoff/pending with the part that it waits for.
