@@ -204,5 +204,8 @@ against 4.34 nA at ff_hot) in 15.6 s.
      - 1.5 s
      - 5 s
 
-The whole CI run (.ci/run on a clean clone, 8 cores) took CI_WALL of wall
-time and CI_CPU of CPU time.
+The whole CI run (.ci/run on a clean clone of commit 2d27e9e, 8 cores, with
+an empty HOME) took 449 s of wall time and 57 core-minutes of CPU time (user
+3385 s, system 52 s), of which `signoff run` took 448 s. At that rate a
+2-core machine needs about 30 minutes. The verdict was SIGNOFF OPEN, with the
+six rows of signoff/pending open and every other row met.
