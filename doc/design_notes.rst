@@ -1,6 +1,6 @@
-=======================
+========================
 EMBER-LATCH design notes
-=======================
+========================
 
 1. Design
 =========
@@ -68,7 +68,7 @@ offset of +-0.35 mV that flipped with TRIM_S, and made the half unit act as
 2 um, L = 0.35), which brought the flip to +-0.15 to 0.2 mV.
 
 2.4 Stage 3 threshold too close to stage 2's metastable level
-------------------------------------------------------------
+-------------------------------------------------------------
 
 Skewed input inverters reached only 0.82 V at ss_cold and 0.95 V at tt, 0.1
 to 0.16 V above stage 2's metastable level (0.74 V at ss_cold). The inputs
@@ -84,7 +84,7 @@ pfet_01v8 at L = 0.15 leaks about 52 nA per um at ff_hot (0.13 nA at 0.2 um,
 Every PMOS that is off in power-down is 0.2 um long or more, or stacked.
 
 2.6 Power-down current decays for a microsecond
-------------------------------------------------
+-----------------------------------------------
 
 After the last clock edge, stage 1's tail node charges through the input pair,
 and the supply current falls as 1/t (57 nA at 40 ns, 6 nA at 200 ns, below
@@ -110,7 +110,7 @@ each step that the transient stopped where it was asked to and prints an error
 otherwise (tests/cases/trip_known.sp, run cut short).
 
 2.9 Co-simulation cannot be restarted
-------------------------------------
+-------------------------------------
 
 The plan measured the trimmed trip point with alterparam and reset after
 calibration. d_cosim's Icarus simulation cannot run twice in one ngspice
