@@ -16,7 +16,7 @@ schematic at the time of writing; a run named there is a bench of
 2. Findings on the plan
 =======================
 
-The following table lists the findings on the plan's first issue.
+The following table lists the findings on the plan.
 
 .. list-table::
    :header-rows: 1
