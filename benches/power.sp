@@ -19,6 +19,11 @@ vdiff     vdiff   0  pulse(-5m 5m 4.5n 100p 100p 4.9n 10n)
 
 * Ten whole periods after the first two
 .meas tran idd_avg avg i(vmacro) from=11.5n to=61.5n
-.meas tran power_uw param='-idd_avg*vdd*1e6'
+
+* The window must hold five rises of OUT, one every other decision. The power
+* figure rests on that measure, so a macro that stops deciding voids the run
+* instead of reporting a low power.
+.meas tran fifth_rise when v(out)={vdd/2} rise=5 td=11.5n
+.meas tran power_uw param='-idd_avg*vdd*1e6 + 0*fifth_rise'
 
 .end

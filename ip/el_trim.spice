@@ -84,7 +84,7 @@ xmnhnb  stk_nh  trim_s   vss     vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.15  
 xcph    ctl_ph  dp       ctl_ph  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.23   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ half the unit step
 
 * Bit 0
-xcp0_0  ctl_p0  dp       ctl_p0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 0.93 fF step, 29 mV at code 15 at ss_cold
+xcp0_0  ctl_p0  dp       ctl_p0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 31 mV at code 15 at ss_cold, trim_range bench
 
 * Bit 1
 xcp1_0  ctl_p1  dp       ctl_p1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
@@ -114,7 +114,7 @@ xcp3_7  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43  
 xcnh    ctl_nh  dn       ctl_nh  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.23   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ half the unit step
 
 * Bit 0
-xcn0_0  ctl_n0  dn       ctl_n0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 0.93 fF step, 29 mV at code 15 at ss_cold
+xcn0_0  ctl_n0  dn       ctl_n0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 31 mV at code 15 at ss_cold, trim_range bench
 
 * Bit 1
 xcn1_0  ctl_n1  dn       ctl_n1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
