@@ -204,8 +204,9 @@ against 4.34 nA at ff_hot) in 15.6 s.
      - 1.5 s
      - 5 s
 
-The whole CI run (.ci/run on a clean clone of commit 2d27e9e, 8 cores, with
-an empty HOME) took 449 s of wall time and 57 core-minutes of CPU time (user
-3385 s, system 52 s), of which `signoff run` took 448 s. At that rate a
-2-core machine needs about 30 minutes. The verdict was SIGNOFF OPEN, with the
-six rows of signoff/pending open and every other row met.
+The whole CI run (.ci/run on a clean clone of commit c48be75, 8 cores, with
+an empty HOME and nothing else running) took 483 s of wall time and 62
+core-minutes of CPU time (user 3658 s, system 56 s), of which `signoff run`
+took 482 s. At that rate a 2-core machine needs about 31 minutes. The verdict
+was SIGNOFF OPEN, with the six rows of signoff/pending open and every other
+row met.
