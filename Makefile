@@ -2,12 +2,13 @@
 # Makefile  EMBER-LATCH build, demo and test
 # =============================================================================
 
-SIGNOFF  ?= signoff
-JOBS     ?= $(shell nproc)
-CONFIGS  := $(wildcard signoff/*.toml)
-CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= python3
+JOBS       ?= $(shell nproc)
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build demo test unit clean
+.PHONY: all build demo test unit plot clean
 
 all: build
 
@@ -15,11 +16,22 @@ all: build
 # Build
 # -----------------------------------------------------------------------------
 
-build: build/el_cal_cosim.vvp
+build: build/el_cal_cosim.vvp build/gds/el_core.gds
 
 build/el_cal_cosim.vvp: rtl/el_cal.sv rtl/el_cal_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+build/gds/el_core.gds: layout/el_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/el_core.py $@
+
+# -----------------------------------------------------------------------------
+# Layout picture for the README, committed with its generator
+# -----------------------------------------------------------------------------
+
+plot: build/gds/el_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/el_core.gds doc/el_core_layout.png
 
 # -----------------------------------------------------------------------------
 # Demo: whole circuit at tt

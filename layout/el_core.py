@@ -247,3 +247,71 @@ def tap(cell, kind, x1, y, x2, height=0.41):
 # =============================================================================
 # Core assembly
 # =============================================================================
+
+GAP = 4.0       # routing channel between stage 1 and the latch
+TRUNK = 2.0     # supply trunks outside the blocks
+
+
+def land(cell, x, y):
+    """Metal 2 port pad of a block up to metal 3."""
+    stack(cell, x, y, "m2", "m3")
+
+
+def riser(cell, x1, y1, x2, y2, jog_y):
+    """Metal 3 from (x1, y1) up to jog_y, across, and on to (x2, y2)."""
+    strap(cell, "m3", x1, y1, x1, jog_y)
+    if abs(x1 - x2) > 1e-9:
+        strap(cell, "m3", x1, jog_y, x2, jog_y)
+    strap(cell, "m3", x2, jog_y, x2, y2)
+
+
+def draw_core():
+    core = layout.create_cell("el_core")
+    stage1, stage1_ports = draw_stage1()
+    latch, latch_ports = draw_latch()
+
+    # Placement: stage 1 below, the latch above, both on the centre line
+    lower = stage1.dbbox()
+    upper = latch.dbbox()
+    shift = snap(lower.top + GAP - upper.bottom)
+    core.insert(kdb.DCellInstArray(stage1.cell_index(), kdb.DTrans(0, 0)))
+    core.insert(kdb.DCellInstArray(latch.cell_index(), kdb.DTrans(0, shift)))
+    below = {name: [(x, y) for x, y in points] for name, points in stage1_ports.items()}
+    above = {name: [(x, y + shift) for x, y in points] for name, points in latch_ports.items()}
+
+    # D+ and D- as a matched pair: mirror-image metal 3 risers with their jogs
+    # at one height, so both nodes see the same wire and the same neighbours.
+    jog = snap(lower.top + GAP / 2)
+    for name in ("dp", "dn", "clk_i"):
+        (x1, y1), (x2, y2) = below[name][0], above[name][0]
+        land(core, x1, y1)
+        land(core, x2, y2)
+        riser(core, x1, y1, x2, y2, jog if name != "clk_i" else snap(jog - 1.0))
+
+    # Supply trunks on metal 3 left (vss) and right (vdd), fed by metal 4
+    left = snap(min(lower.left, upper.left) - TRUNK)
+    right = snap(max(lower.right, upper.right) + TRUNK)
+    bottom, top = lower.bottom - 1.0, upper.top + shift + 1.0
+    strap(core, "m3", left, bottom, left, top, width=1.0)
+    strap(core, "m3", right, bottom, right, top, width=1.0)
+    for name, trunk in (("vss", left), ("vdd", right)):
+        for x, y in below[name] + above[name]:
+            stack(core, x, y, "m2", "m4")
+            strap(core, "m4", x, y, trunk, y)
+            stack(core, trunk, y, "m3", "m4")
+    label(core, "m3", left, bottom + 1.0, "vss", width=1.0, height=1.0)
+    label(core, "m3", right, bottom + 1.0, "vdd", width=1.0, height=1.0)
+
+    # Ports of the core
+    for name in ("inp_i", "inn_i", "cal", "trim_s", "trim_m3", "trim_m2", "trim_m1", "trim_m0"):
+        x, y = below[name][0]
+        label(core, "m2", x, y, name)
+    for name in ("clk", "pd", "out", "outb"):
+        x, y = above[name][0]
+        label(core, "m2", x, y, name)
+    return core
+
+
+if __name__ == "__main__":
+    draw_core()
+    layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/el_core.gds")
