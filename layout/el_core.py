@@ -237,6 +237,356 @@ def tap(cell, kind, x1, y, x2, height=0.41):
 # =============================================================================
 # Stage 1 and trim bank
 # =============================================================================
+# Coordinates: x = 0 is the core's centre line and y = 0 the bottom of the
+# substrate tap rail that runs under the pair and the trim bank. The D+ half
+# (side -1) is drawn at x < 0 and the D- half (side +1) as its mirror image.
+
+# Trim bank and decoder sizes, as in ip/el_trim.spice
+TRIM_UNIT_W     = 0.42
+TRIM_UNIT_L     = 0.43
+TRIM_HALF_L     = 0.23
+TRIM_PULLUP_L   = 0.35
+TRIM_PULLDOWN_L = 0.15
+TRIM_SIGN_W     = 0.42
+TRIM_SIGN_L     = 0.5
+
+# Decoder gates from the centre outwards: unit row, a and b inputs of the
+# D+ and of the D- side, pull-up and pull-down width
+TRIM_DECODER = [
+    ("bit0", ("trim_s", "trim_m0"), ("sign_n", "trim_m0"),  0.42, 0.42),
+    ("half", ("cal",    "sign_n"),  ("cal",    "trim_s"),   0.42, 0.42),
+    ("bit1", ("trim_s", "trim_m1"), ("sign_n", "trim_m1"),  0.5,  0.42),
+    ("bit2", ("trim_s", "trim_m2"), ("sign_n", "trim_m2"),  1.0,  0.5),
+    ("bit3", ("trim_s", "trim_m3"), ("sign_n", "trim_m3"),  2.0,  1.0),
+]
+
+# Control buses under the decoder, top to bottom
+TRIM_BUSES = ["trim_s", "sign_n", "cal", "trim_m3", "trim_m2", "trim_m1", "trim_m0"]
+
+# Bottom-edge ports (x)
+STAGE1_BOTTOM_PORTS = {
+    "inp_i": -2.27, "trim_m3": -1.62, "trim_s": -0.975, "trim_m2": -0.325,
+    "cal": 0.325, "trim_m1": 0.975, "trim_m0": 1.62, "inn_i": 2.27,
+}
+
+# Floorplan (um)
+STAGE1_Y = {
+    "tail":          0.9,      # tail diffusion
+    "pair":          3.1,      # input pair diffusion
+    "precharge":     8.775,    # precharge diffusion
+    "ntap":          10.225,   # top well tap
+    "bit0":          1.1,      # unit rows, bit0 with the half unit
+    "bit1":          3.1,
+    "bit2":          5.1,
+    "bit3":          7.1,
+    "pulldown_top":  -1.5,     # decoder pull-downs hang from here
+    "pullup":        -5.35,    # decoder pull-ups stand on here
+    "decoder_ntap":  -6.06,
+    "bus":           -6.36,    # first bus, then 0.5 um apart
+    "port":          -9.96,    # bottom-edge pads
+}
+STAGE1_RAIL       = 0.205      # tap rail centre above the tap's lower edge
+STAGE1_HALF_WIDTH = 16.5       # well tap rails span +-16.5 um
+STAGE1_PAD        = (0.3, 0.4)
+
+
+def stage1_pad(cell, x, y):
+    """A port landing pad on metal 2."""
+    rect(cell, "m2", x - STAGE1_PAD[0] / 2, y - STAGE1_PAD[1] / 2, x + STAGE1_PAD[0] / 2, y + STAGE1_PAD[1] / 2)
+
+
+def stage1_outward(device, side):
+    """Strip centres of a device, from the centre line outwards."""
+    return sorted(device["sources"] + device["drains"], key=lambda x: side * x)
+
+
+def stage1_preamp(cell):
+    """Tail, input pair quad with dummies, precharge pair and the D+/D- trunks."""
+    pair_length = PAIR_FINGERS * PAIR_L + (PAIR_FINGERS + 1) * SD_LENGTH
+    dummy_length = PAIR_L + 2 * SD_LENGTH
+    tail_length = TAIL_L + 2 * SD_LENGTH
+    precharge_length = PRECHARGE_L + 2 * SD_LENGTH
+    rail = STAGE1_RAIL
+    top_rail = STAGE1_Y["ntap"] + STAGE1_RAIL
+
+    # Tail on the centre line
+    tail = mos(cell, "n", TAIL_W, TAIL_L, 1, -tail_length / 2, STAGE1_Y["tail"], "right")
+    tail_node, tail_vss = tail["S"], tail["D"]
+    strap(cell, "m1", tail_vss[0], tail_vss[1], tail_vss[0], rail)
+
+    # Input pair: common-centroid ABBA quad (A = inp_i side, B = inn_i side)
+    # of four identical two-finger devices, mirrored about x = 0, with a
+    # dummy at each end of the row whose gate, source and drain are tied to
+    # vss, all under one lvtn region.
+    inner_gap, contact_gap = 0.3, 0.6
+    b_left = -inner_gap / 2 - pair_length
+    a_left = b_left - contact_gap - pair_length
+    dummy_left = a_left - 0.71 - dummy_length
+    a1 = mos(cell, "nlvt", PAIR_W, PAIR_L, PAIR_FINGERS, a_left, STAGE1_Y["pair"], "left")
+    b1 = mos(cell, "nlvt", PAIR_W, PAIR_L, PAIR_FINGERS, b_left, STAGE1_Y["pair"], "left")
+    b2 = mos(cell, "nlvt", PAIR_W, PAIR_L, PAIR_FINGERS, -b_left - pair_length, STAGE1_Y["pair"], "right")
+    a2 = mos(cell, "nlvt", PAIR_W, PAIR_L, PAIR_FINGERS, -a_left - pair_length, STAGE1_Y["pair"], "right")
+    dummies = [mos(cell, "nlvt", PAIR_W, PAIR_L, 1, dummy_left, STAGE1_Y["pair"], "left"),
+               mos(cell, "nlvt", PAIR_W, PAIR_L, 1, -dummy_left - dummy_length, STAGE1_Y["pair"], "right")]
+    rect(cell, "lvtn", dummy_left + SD_LENGTH - LVT_ENCLOSE, STAGE1_Y["pair"] - LVT_ENCLOSE,
+         -dummy_left - SD_LENGTH + LVT_ENCLOSE, STAGE1_Y["pair"] + PAIR_W + LVT_ENCLOSE)
+    rect(cell, "nsdm", dummy_left - IMPLANT, STAGE1_Y["pair"] - IMPLANT,
+         -dummy_left + IMPLANT, STAGE1_Y["pair"] + PAIR_W + IMPLANT)
+
+    # Dummies to vss
+    bar = STAGE1_Y["pair"] - 0.4
+    for dummy in dummies:
+        gate_x, gate_y = dummy["G"]
+        strips = dummy["sources"] + dummy["drains"]
+        for x in strips:
+            strap(cell, "m1", x, dummy["S"][1], x, bar)
+        strap(cell, "m1", gate_x, bar, max(strips, key=lambda x: abs(x - gate_x)), bar)
+        strap(cell, "m1", gate_x, gate_y, gate_x, rail)
+
+    # Common source to the tail
+    strap(cell, "m1", a1["sources"][0], bar, a2["sources"][-1], bar)
+    strap(cell, "m1", tail_node[0], tail_node[1], tail_node[0], bar)
+
+    # Gate lines above the quad: inn_i joins the B contacts, inp_i the outer A
+    # contacts; each drops to the bottom edge on metal 2 beside the quad.
+    gate_y = a1["G"][1]
+    inn_y, inp_y = gate_y + 0.5, gate_y + 1.0
+    for device, y in ((b1, inn_y), (b2, inn_y), (a1, inp_y), (a2, inp_y)):
+        strap(cell, "m1", device["G"][0], gate_y, device["G"][0], y)
+    strap(cell, "m1", b1["G"][0], inn_y, b2["G"][0], inn_y)
+    strap(cell, "m1", a1["G"][0], inp_y, a2["G"][0], inp_y)
+    inp_drop = (STAGE1_BOTTOM_PORTS["inp_i"], inp_y)
+    inn_drop = (STAGE1_BOTTOM_PORTS["inn_i"], inn_y)
+    for x, y in (inp_drop, inn_drop):
+        stack(cell, x, y, "m1", "m2")
+        strap(cell, "m2", x, y, x, STAGE1_Y["port"])
+
+    # D+ and D- trunks. The D- trunk reaches as far left as the D+ trunk
+    # reaches right, so the two trunks are mirror images of each other.
+    dn_y, dp_y = gate_y + 1.5, gate_y + 2.0
+    tie = 7.2
+    strap(cell, "m1", -tie, dp_y, a2["D"][0], dp_y)
+    strap(cell, "m1", a1["D"][0], dn_y, tie, dn_y)
+    for device, y in ((a1, dp_y), (a2, dp_y), (b1, dn_y), (b2, dn_y)):
+        x, mid = device["D"]
+        stack(cell, x, mid, "m1", "m2")
+        stack(cell, x, y, "m1", "m2")
+        strap(cell, "m2", x, mid, x, y)
+
+    # Precharge pair: mirror images about x = 0 in one well, with the clk_i
+    # contact shared on the centre line so both gates see the same clock.
+    gap = 1.0
+    left = mos(cell, "p", PRECHARGE_W, PRECHARGE_L, 1, -gap / 2 - precharge_length, STAGE1_Y["precharge"], "right")
+    right = mos(cell, "p", PRECHARGE_W, PRECHARGE_L, 1, gap / 2, STAGE1_Y["precharge"], "left")
+    clock_y = left["G"][1]
+    rect(cell, "poly", left["G"][0], clock_y - 0.165, right["G"][0], clock_y + 0.165)
+    rect(cell, "npc", left["G"][0] - 0.185, clock_y - 0.185, right["G"][0] + 0.185, clock_y + 0.185)
+    rect(cell, "m1", left["G"][0] - 0.115, clock_y - 0.185, right["G"][0] + 0.115, clock_y + 0.185)
+    rect(cell, "nwell", left["box"][0] - WELL, STAGE1_Y["precharge"] - WELL, right["box"][2] + WELL, STAGE1_Y["ntap"])
+    for x, y in (left["D"], right["S"]):
+        strap(cell, "m1", x, y, x, top_rail)
+    dp_x, dn_x = left["S"][0], right["D"][0]
+    assert abs(dp_x - b1["D"][0]) < 1e-6 and abs(dn_x - b2["D"][0]) < 1e-6
+    for x in (dp_x, dn_x):
+        stack(cell, x, left["S"][1], "m1", "m2")
+    stack(cell, dp_x, dp_y, "m1", "m2")
+    strap(cell, "m2", dp_x, dp_y, dp_x, top_rail)
+    strap(cell, "m2", dn_x, dn_y, dn_x, top_rail)
+
+    # clk_i from the top edge to the precharge gates and the tail
+    stack(cell, 0, clock_y, "m1", "m2")
+    clock_tail = tail["G"]
+    stack(cell, 0, clock_tail[1], "m1", "m2")
+    strap(cell, "m1", 0, clock_tail[1], clock_tail[0], clock_tail[1])
+    strap(cell, "m2", 0, clock_tail[1], 0, top_rail)
+
+    return {"dp": (dp_x, top_rail), "dn": (dn_x, top_rail), "clk_i": (0, top_rail),
+            "dp_y": dp_y, "dn_y": dn_y, "tie": tie}
+
+
+def stage1_nand(cell, origin, side, pullup_w, pulldown_w):
+    """One decoder gate: pull-ups a and b in parallel, pull-downs a (output
+    side) over b (vss side). side +1 reads left to right from origin, side -1
+    is its mirror image."""
+    def place(kind, w, l, offset, gate_side, y):
+        length = l + 2 * SD_LENGTH
+        x = origin + offset if side > 0 else origin - offset - length
+        if side < 0:
+            gate_side = {"left": "right", "right": "left"}[gate_side]
+        return mos(cell, kind, w, l, 1, snap(x), y, gate_side)
+
+    up_length = TRIM_PULLUP_L + 2 * SD_LENGTH
+    down_length = TRIM_PULLDOWN_L + 2 * SD_LENGTH
+    pa = place("p", pullup_w, TRIM_PULLUP_L, 0, "left", STAGE1_Y["pullup"])
+    pb = place("p", pullup_w, TRIM_PULLUP_L, up_length - SD_LENGTH, "right", STAGE1_Y["pullup"])
+    na = place("n", pulldown_w, TRIM_PULLDOWN_L, 0, "left", STAGE1_Y["pulldown_top"] - pulldown_w)
+    nb = place("n", pulldown_w, TRIM_PULLDOWN_L, down_length - SD_LENGTH, "right", STAGE1_Y["pulldown_top"] - pulldown_w)
+    up_mid, down_mid = pa["S"][1], na["S"][1]
+
+    # Supplies: pull-ups down to the well tap, pull-down on metal 2 up to the
+    # substrate tap, so metal 1 above the gate stays free for the output jogs
+    for x in (stage1_outward(pa, side)[0], stage1_outward(pb, side)[1]):
+        strap(cell, "m1", x, up_mid, x, STAGE1_Y["decoder_ntap"] + STAGE1_RAIL)
+    vss_x = stage1_outward(nb, side)[1]
+    stack(cell, vss_x, down_mid, "m1", "m2")
+    stack(cell, vss_x, STAGE1_RAIL, "m1", "m2")
+    strap(cell, "m2", vss_x, down_mid, vss_x, STAGE1_RAIL)
+
+    # Output: shared pull-up strip to the pull-down output strip
+    out_up = stage1_outward(pa, side)[1]
+    out_down = stage1_outward(na, side)[0]
+    jog = snap((STAGE1_Y["pullup"] + pullup_w + STAGE1_Y["pulldown_top"] - pulldown_w) / 2)
+    stack(cell, out_up, up_mid, "m1", "m2")
+    stack(cell, out_down, down_mid, "m1", "m2")
+    strap(cell, "m2", out_up, up_mid, out_up, jog)
+    strap(cell, "m2", out_up, jog, out_down, jog)
+    strap(cell, "m2", out_down, jog, out_down, down_mid)
+
+    # Input drops to the buses: a on the pa/na contacts, b on the pb contact
+    # with a jog from nb
+    b_x, b_y = pb["G"][0], na["G"][1]
+    strap(cell, "m1", nb["G"][0], b_y, b_x, b_y)
+    for x, y in (na["G"], pa["G"], (b_x, b_y), pb["G"]):
+        stack(cell, x, y, "m1", "m2")
+    return {"a": na["G"], "b": (b_x, b_y), "out": (out_down, down_mid)}
+
+
+def stage1_trim_side(cell, side, trunk_y, tie):
+    """Capacitor bank and decoder of one side: D+ (side -1) or D- (side +1)."""
+    drops = []
+    gate_side = "right" if side < 0 else "left"
+    tie_x = side * tie
+    inner = side * (tie + 0.25)        # mos() puts the gate contact 0.25 um past the diffusion
+
+    # Capacitor bank: every bit is drawn as fingers of the same unit
+    # (TRIM_UNIT_W x TRIM_UNIT_L), one row per bit, right-aligned against the gate tie;
+    # the D- bank is the mirror image of the D+ bank.
+    def row(fingers, l, edge, y):
+        length = fingers * l + (fingers + 1) * SD_LENGTH
+        x = edge - length if side < 0 else edge
+        return mos(cell, "n", TRIM_UNIT_W, l, fingers, snap(x), y, gate_side)
+
+    rows = {}
+    for name, fingers in (("bit3", 8), ("bit2", 4), ("bit1", 2), ("bit0", 1)):
+        rows[name] = row(fingers, TRIM_UNIT_L, inner, STAGE1_Y[name])
+    outer = rows["bit0"]["box"][0] if side < 0 else rows["bit0"]["box"][2]
+    rows["half"] = row(1, TRIM_HALF_L, outer + side * 0.6, STAGE1_Y["bit0"])
+
+    # Strips of a unit row tie above the row, the single-finger ones below it
+    for name, device in rows.items():
+        strips = sorted(device["sources"] + device["drains"])
+        mid = device["box"][1] + TRIM_UNIT_W / 2
+        y = device["box"][1] - 0.4 if name in ("bit0", "half") else device["box"][3] + 0.74
+        for x in strips:
+            strap(cell, "m1", x, mid, x, y)
+        strap(cell, "m1", strips[0], y, strips[-1], y, width=0.3 if y < mid else 0.23)
+    edges = rows["half"]["box"][0::2] + rows["bit0"]["box"][0::2]
+    rect(cell, "nsdm", min(edges), STAGE1_Y["bit0"] - IMPLANT, max(edges), STAGE1_Y["bit0"] + TRIM_UNIT_W + IMPLANT)
+
+    # Gate tie (dp or dn)
+    strap(cell, "m1", tie_x, rows["bit0"]["G"][1], tie_x, trunk_y)
+    strap(cell, "m1", rows["half"]["G"][0], rows["half"]["G"][1], tie_x, rows["half"]["G"][1])
+
+    # Decoder gates under the bank, outputs up to their rows. The D- decoder
+    # is the mirror image of the D+ decoder, so the control nodes of the two
+    # banks are alike. The two inner gates sit under the pair, so their
+    # outputs jog outwards on metal 1 at two heights to pass each other.
+    jog_high, jog_low = STAGE1_Y["pulldown_top"] + 1.25, STAGE1_Y["pulldown_top"] + 0.75
+    bit0_strips = sorted(rows["bit0"]["sources"] + rows["bit0"]["drains"])
+    half_outer = stage1_outward(rows["half"], side)[-1]
+    landings = {
+        "bit0": (snap(sum(bit0_strips) / 2), rows["bit0"]["box"][1] - 0.4, jog_high),
+        "half": (half_outer + side * 0.225, rows["half"]["box"][1] - 0.4, jog_low),
+    }
+    for index, (name, plus, minus, pullup_w, pulldown_w) in enumerate(TRIM_DECODER):
+        a, b = plus if side < 0 else minus
+        gate = stage1_nand(cell, side * (3.0 + 2.75 * index), side, pullup_w, pulldown_w)
+        drops += [(gate["a"], a), (gate["b"], b)]
+        x, y = gate["out"]
+        if name in landings:
+            land_x, land_y, jog = landings[name]
+            strap(cell, "m2", x, y, x, jog)
+            stack(cell, x, jog, "m1", "m2", vertical=False)
+            strap(cell, "m1", x, jog, land_x, jog)
+            stack(cell, land_x, jog, "m1", "m2", vertical=False)
+            strap(cell, "m2", land_x, jog, land_x, land_y)
+        else:
+            device = rows[name]
+            land_y = device["box"][1] - 0.4
+            strap(cell, "m1", x, land_y, stage1_outward(device, side)[-1], land_y, width=0.3)
+            strap(cell, "m2", x, y, x, land_y)
+            land_x = x
+        stack(cell, land_x, land_y, "m1", "m2", vertical=False)
+    return drops
+
+
+def stage1_sign(cell):
+    """Sign inverter on the centre line: trim_s in, sign_n out."""
+    x = STAGE1_BOTTOM_PORTS["trim_s"] + 0.25
+    n = mos(cell, "n", TRIM_SIGN_W, TRIM_SIGN_L, 1, x, STAGE1_Y["pulldown_top"] - TRIM_SIGN_W, "left")
+    p = mos(cell, "p", TRIM_SIGN_W, TRIM_SIGN_L, 1, x, STAGE1_Y["pullup"], "left")
+    strap(cell, "m1", n["S"][0], n["S"][1], n["S"][0], STAGE1_RAIL)
+    strap(cell, "m1", p["S"][0], p["S"][1], p["S"][0], STAGE1_Y["decoder_ntap"] + STAGE1_RAIL)
+    for point in (n["G"], p["G"], n["D"], p["D"]):
+        stack(cell, *point, "m1", "m2")
+    strap(cell, "m2", n["G"][0], n["G"][1], p["G"][0], p["G"][1])
+    strap(cell, "m2", n["D"][0], n["D"][1], p["D"][0], p["D"][1])
+    return [(p["G"], "trim_s"), (p["D"], "sign_n")]
+
+
+def draw_stage1():
+    """Stage 1 (el_preamp) and the trim bank with its decoder (el_trim)."""
+    cell = layout.create_cell("core_stage1")
+    ports = {}
+
+    # Supply rails
+    tap(cell, "p", -STAGE1_HALF_WIDTH + 0.35, 0, STAGE1_HALF_WIDTH - 0.35)
+    tap(cell, "n", -STAGE1_HALF_WIDTH, STAGE1_Y["ntap"], STAGE1_HALF_WIDTH)
+    rect(cell, "nwell", -STAGE1_HALF_WIDTH - WELL, STAGE1_Y["ntap"] - 0.3, STAGE1_HALF_WIDTH + WELL, STAGE1_Y["ntap"] + 0.41 + WELL)
+    tap(cell, "n", -STAGE1_HALF_WIDTH, STAGE1_Y["decoder_ntap"], STAGE1_HALF_WIDTH)
+    rect(cell, "nwell", -STAGE1_HALF_WIDTH - WELL, STAGE1_Y["decoder_ntap"] - WELL,
+         STAGE1_HALF_WIDTH + WELL, STAGE1_Y["pullup"] + max(row[3] for row in TRIM_DECODER) + WELL)
+    for x in (-STAGE1_HALF_WIDTH + 0.15, STAGE1_HALF_WIDTH - 0.15):
+        strap(cell, "m1", x, STAGE1_Y["decoder_ntap"] + STAGE1_RAIL, x, STAGE1_Y["ntap"] + STAGE1_RAIL, width=0.3)
+
+    # Stage 1
+    preamp = stage1_preamp(cell)
+    for name in ("dp", "dn", "clk_i"):
+        ports[name] = [preamp[name]]
+
+    # Trim bank, decoders and sign inverter
+    drops = stage1_trim_side(cell, -1, preamp["dp_y"], preamp["tie"])
+    drops += stage1_trim_side(cell, +1, preamp["dp_y"], preamp["tie"])
+    drops += stage1_sign(cell)
+
+    # Control buses and their drops
+    bus_y = {name: STAGE1_Y["bus"] - 0.5 * index for index, name in enumerate(TRIM_BUSES)}
+    for y in bus_y.values():
+        strap(cell, "m1", -STAGE1_HALF_WIDTH + 0.55, y, STAGE1_HALF_WIDTH - 0.55, y)
+    for (x, y), net in drops:
+        strap(cell, "m2", x, y, x, bus_y[net])
+        stack(cell, x, bus_y[net], "m1", "m2", vertical=False)
+
+    # Bottom-edge ports
+    for name, x in STAGE1_BOTTOM_PORTS.items():
+        if name in bus_y:
+            stack(cell, x, bus_y[name], "m1", "m2", vertical=False)
+            strap(cell, "m2", x, bus_y[name], x, STAGE1_Y["port"])
+        stage1_pad(cell, x, STAGE1_Y["port"])
+        ports[name] = [(x, STAGE1_Y["port"])]
+
+    # Supply ports: vdd on the top rail, vss at the ends of the substrate rail
+    top = STAGE1_Y["ntap"] + STAGE1_RAIL
+    ports["vdd"] = [(x, top) for x in (-12.0, -2.5, 2.5, 12.0)]
+    ports["vss"] = [(x, STAGE1_RAIL) for x in (-15.84, 15.84)]
+    for name in ("vdd", "vss"):
+        for x, y in ports[name]:
+            stack(cell, x, y, "m1", "m2", vertical=False)
+    for points in ports.values():
+        for x, y in points:
+            stage1_pad(cell, x, y)
+    return cell, ports
+
 
 
 # =============================================================================
