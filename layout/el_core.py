@@ -492,6 +492,9 @@ def stage1_trim_side(cell, side, trunk_y, tie):
     # banks are alike. The two inner gates sit under the pair, so their
     # outputs jog outwards on metal 1 at two heights to pass each other.
     jog_high, jog_low = STAGE1_Y["pulldown_top"] + 1.25, STAGE1_Y["pulldown_top"] + 0.75
+
+    # The half unit's output lands 0.225 um outside its row, clear of the
+    # vss riser of the bit1 gate below it.
     bit0_strips = sorted(rows["bit0"]["sources"] + rows["bit0"]["drains"])
     half_outer = stage1_outward(rows["half"], side)[-1]
     landings = {
