@@ -21,16 +21,4 @@ xtrim     dp dn cal trim_s trim_m3 trim_m2 trim_m1 trim_m0 vdd vss   el_trim
 xstage2   dp dn clkb_i lp ln vdd vss                                 el_latch
 xstage3   lp ln out outb vdd vss                                     el_srlatch
 
-* Wire load estimates
-* Ideal capacitors that stand for routing until the core is drawn and
-* extracted; they are removed then.
-cwire_dp     dp      vss  2f
-cwire_dn     dn      vss  2f
-cwire_lp     lp      vss  1f
-cwire_ln     ln      vss  1f
-cwire_clki   clk_i   vss  3f
-cwire_clkbi  clkb_i  vss  2f
-cwire_out    out     vss  1f
-cwire_outb   outb    vss  1f
-
 .ends el_core
