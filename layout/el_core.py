@@ -244,6 +244,383 @@ def tap(cell, kind, x1, y, x2, height=0.41):
 # =============================================================================
 
 
+# Placement (um)
+STAGE2_GAP      = 1.3     # centre line to the inner diffusion of each stage 2 half
+STAGE2_N_Y      = 0.8
+STAGE2_P_Y      = 3.8
+STAGE2_LP_Y     = 2.55    # cross-coupling tracks
+STAGE2_LN_Y     = 3.05
+STAGE2_RISE_Y   = 3.6
+STAGE3_INPUT_X  = STAGE2_GAP + 0.835   # stage 3 input gates over the stage 2 drains
+STAGE3_P_Y      = 6.3
+STAGE3_N_Y      = 8.9
+PORT_Y          = 0.75    # bottom port pads
+SIDE_X          = 6.2     # tap ends
+OUTPUT_X        = 5.5     # out and outb pads
+SUPPLY_X        = 6.1     # vdd strap on the left, vss strap on the right
+SPINE_Y         = 3.5     # clk_i spine from metal 2 to metal 1
+VSS_LOW_Y       = 0.0     # substrate tap under stage 2
+VDD_MID_Y       = 5.55    # well tap between stage 2 and stage 3
+VSS_MID_Y       = 11.1    # substrate tap between stage 3 and the clock gate
+GATE_N_Y        = 11.9
+GATE_P_Y        = 15.95
+VDD_TOP_Y       = 19.7    # well tap over the clock gate
+
+# Stage 3 channel tracks, from the bottom
+RISER_Y         = STAGE3_P_Y + 0.75
+OUTB_Y          = STAGE3_P_Y + 1.25
+OUT_Y           = STAGE3_P_Y + 1.75
+SETB_Y          = STAGE3_P_Y + 2.25
+
+# Clock gate channel tracks, from the bottom
+CLK_Y           = GATE_N_Y + 1.75
+CLKN_Y          = CLK_Y + 0.5
+EN_Y            = CLK_Y + 1.0
+ENB_Y           = CLK_Y + 1.5
+CLKI_Y          = CLK_Y + 2.0
+
+
+def via(cell, x, y):
+    stack(cell, x, y, "m1", "m2")
+
+
+def landing(cell, x, y):
+    """A metal 2 port pad."""
+    rect(cell, "m2", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def rail(cell, kind, x1, y, x2):
+    """tap() with local interconnect under all its mcons.
+
+    tap() spaces its mcons wider than its licons, so on some lengths the end
+    mcons overhang the local interconnect strip; this covers them."""
+    centre = tap(cell, kind, x1, y, x2)
+    rect(cell, "li", x1 + 0.06, centre[1] - 0.085, x2 - 0.06, centre[1] + 0.085)
+    return centre
+
+
+def path(cell, layer, *points):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        strap(cell, layer, x1, y1, x2, y2)
+
+
+def mirrored(cell, sign, kind, w, l, nf, x, y, gate_side):
+    """mos() at x for sign = 1, or its mirror image about x = 0 for sign = -1."""
+    if sign < 0:
+        x = -x - (nf * l + (nf + 1) * SD_LENGTH)
+        gate_side = "left" if gate_side == "right" else "right"
+    return mos(cell, kind, w, l, nf, x, y, gate_side)
+
+
+def strip(device, index):
+    """Access point of a device's source or drain strip, counted from x = 0 outward."""
+    x1, y1, x2, y2 = device["box"]
+    xs = sorted(device["sources"] + device["drains"], key=abs)
+    return (xs[index], (y1 + y2) / 2)
+
+
+# -----------------------------------------------------------------------------
+# Stage 2
+# -----------------------------------------------------------------------------
+# Matching: the LN half (xrn, xnn, xpn) is the mirror image of the LP half
+# (xrp, xnp, xpp) about x = 0, and the tail is split into two 0.75 um halves
+# on the centre line with one poly gate, so either latch node sees the same
+# devices and wiring. The two cross-coupling tracks are mirror images except
+# for their heights, 0.5 um apart.
+
+def draw_stage2(cell):
+    length = 0.15 + 2 * SD_LENGTH
+    step = 0.15 + SD_LENGTH
+    outer = -STAGE2_GAP - length - step
+
+    # Reset and latch NMOS, sharing the latch node strip
+    xnn = mos(cell, "n", 1.0, 0.15, 1, outer, STAGE2_N_Y, "left")
+    xrn = mos(cell, "n", 1.0, 0.15, 1, outer + step, STAGE2_N_Y, "right")
+    xrp = mos(cell, "n", 1.0, 0.15, 1, STAGE2_GAP, STAGE2_N_Y, "left")
+    xnp = mos(cell, "n", 1.0, 0.15, 1, STAGE2_GAP + step, STAGE2_N_Y, "right")
+
+    # Latch PMOS and split tail
+    # mos() contacts the gate only beyond a diffusion end, so the tail is two
+    # devices sharing the vdd strip on x = 0, with their poly bars joined.
+    xpn = mos(cell, "p", 1.0, 0.15, 1, -STAGE2_GAP - length, STAGE2_P_Y, "left")
+    xpp = mos(cell, "p", 1.0, 0.15, 1, STAGE2_GAP, STAGE2_P_Y, "right")
+    half = 0.2 + 2 * SD_LENGTH
+    tail_left = mos(cell, "p", 0.75, 0.2, 1, SD_LENGTH / 2 - half, STAGE2_P_Y, "left")
+    tail_right = mos(cell, "p", 0.75, 0.2, 1, -SD_LENGTH / 2, STAGE2_P_Y, "right")
+    gate_y = tail_left["G"][1]
+    rect(cell, "poly", -SD_LENGTH / 2, gate_y - 0.165, SD_LENGTH / 2, gate_y + 0.165)
+
+    # Supplies
+    vss_y = VSS_LOW_Y + 0.205
+    for x in (xnn["S"][0], xrn["D"][0], xrp["S"][0], xnp["D"][0]):
+        strap(cell, "m1", x, STAGE2_N_Y + 0.5, x, vss_y)
+    strap(cell, "m1", 0, tail_left["D"][1], 0, VDD_MID_Y + 0.205)
+
+    # Tail
+    tail_y = tail_left["S"][1]
+    strap(cell, "m1", xpn["D"][0], tail_y, tail_left["S"][0], tail_y)
+    strap(cell, "m1", xpp["S"][0], tail_y, tail_right["D"][0], tail_y)
+    # The halves join in local interconnect below the diffusion, clear of
+    # the clk_i spine, which is metal 1 there.
+    link_y = STAGE2_P_Y - 0.3
+    path(cell, "li", (tail_left["S"][0], STAGE2_P_Y + 0.1), (tail_left["S"][0], link_y),
+         (tail_right["D"][0], link_y), (tail_right["D"][0], STAGE2_P_Y + 0.1))
+
+    # Latch nodes and cross-coupled gates
+    path(cell, "m1", xnn["D"], xpn["S"])
+    path(cell, "m1", xrp["D"], xpp["D"])
+    path(cell, "m1", xpn["G"], (xpn["G"][0], xnn["G"][1]), xnn["G"])
+    path(cell, "m1", xpp["G"], (xpp["G"][0], xnp["G"][1]), xnp["G"])
+    lp_left, lp_right = (xpn["G"][0], STAGE2_LP_Y), (xrp["D"][0], STAGE2_LP_Y)
+    ln_left, ln_right = (xnn["D"][0], STAGE2_LN_Y), (xpp["G"][0], STAGE2_LN_Y)
+    for point in (lp_left, lp_right, ln_left, ln_right):
+        via(cell, *point)
+    path(cell, "m2", lp_left, lp_right)
+    path(cell, "m2", ln_left, ln_right)
+
+    # Stage 3 feeds, two of each latch node
+    lp_inner = (xrp["D"][0], STAGE2_RISE_Y)
+    ln_inner = (xnn["D"][0], STAGE2_RISE_Y)
+    via(cell, *lp_inner)
+    via(cell, *ln_inner)
+
+    # D nodes down to their pads
+    for device in (xrn, xrp):
+        x, y = device["G"]
+        strap(cell, "m1", x, y, x, PORT_Y)
+        via(cell, x, PORT_Y)
+    return {"dp": (xrn["G"][0], PORT_Y), "dn": (xrp["G"][0], PORT_Y),
+            "lp": (lp_inner, lp_left), "ln": (ln_inner, ln_right),
+            "clkb_i": tail_right["G"]}
+
+
+# -----------------------------------------------------------------------------
+# Stage 3
+# -----------------------------------------------------------------------------
+# Matching: the set half (left, out side) and the reset half (right, outb
+# side) are mirror images about x = 0 in every input device and in the NAND
+# positions. Only the NAND widths differ (xop1 2 um in two fingers against
+# xbp1 1 um, xon1 and xon2 1.5 um against xbn1 and xbn2 0.84 um).
+
+def stage3_half(cell, sign, main_w, main_nf, chain_w, own_y, cross_y):
+    """One half of stage 3, mirrored about x = 0 for sign = -1."""
+    x = STAGE3_INPUT_X
+    input_p = mirrored(cell, sign, "p", 0.42, 0.15, 1, x, STAGE3_P_Y, "left")
+    keeper_p = mirrored(cell, sign, "p", 0.42, 0.2, 1, x + 0.44, STAGE3_P_Y, "right")
+    main_p = mirrored(cell, sign, "p", main_w, 0.2, main_nf, x + 2.11, STAGE3_P_Y, "right")
+    input_n = mirrored(cell, sign, "n", 0.84, 0.15, 1, x, STAGE3_N_Y, "left")
+    cross_n = mirrored(cell, sign, "n", chain_w, 0.15, 1, x + 1.72, STAGE3_N_Y, "left")
+    own_n = mirrored(cell, sign, "n", chain_w, 0.15, 1, x + 2.16, STAGE3_N_Y, "right")
+
+    # Supplies
+    vdd_y, vss_y = VDD_MID_Y + 0.205, VSS_MID_Y + 0.205
+    for point in (strip(input_p, 1), strip(main_p, 0)) + ((strip(main_p, 2),) if main_nf == 2 else ()):
+        strap(cell, "m1", point[0], point[1], point[0], vdd_y)
+    vss = strip(cross_n, 0)
+    strap(cell, "m1", vss[0], vss[1], vss[0], vss_y)
+
+    # Gate and drain columns
+    path(cell, "m1", input_p["G"], input_n["G"])
+    path(cell, "m1", strip(input_p, 0), strip(input_n, 0))
+    path(cell, "m1", keeper_p["G"], cross_n["G"])
+    path(cell, "m1", own_n["G"], (own_n["G"][0], main_p["G"][1]), main_p["G"])
+    path(cell, "m1", strip(main_p, 1), strip(own_n, 1))
+
+    # Latch node feeds
+    gate_feed = (input_p["G"][0], RISER_Y)
+    source = strip(input_n, 1)
+    source_feed = (source[0], RISER_Y)
+    strap(cell, "m1", source[0], source[1], source[0], RISER_Y)
+    via(cell, *gate_feed)
+    via(cell, *source_feed)
+
+    # Set or reset node
+    drain = (strip(input_p, 0)[0], SETB_Y)
+    gate = (own_n["G"][0], SETB_Y)
+    via(cell, *drain)
+    via(cell, *gate)
+    path(cell, "m2", drain, gate)
+
+    # Own output and the other side's gate
+    keeper = strip(keeper_p, 1)
+    strap(cell, "m1", keeper[0], keeper[1], keeper[0], own_y)
+    via(cell, keeper[0], own_y)
+    via(cell, strip(main_p, 1)[0], own_y)
+    cross = (keeper_p["G"][0], cross_y)
+    via(cell, *cross)
+    return {"gate": gate_feed, "source": source_feed, "cross": cross}
+
+
+def draw_stage3(cell):
+    set_half = stage3_half(cell, -1, 1.0, 2, 1.5, OUT_Y, OUTB_Y)
+    reset_half = stage3_half(cell, 1, 1.0, 1, 0.84, OUTB_Y, OUT_Y)
+    return set_half, reset_half
+
+
+# -----------------------------------------------------------------------------
+# Clock gate
+# -----------------------------------------------------------------------------
+# Each NMOS sits under the PMOS with the same gate, joined by a metal 1
+# column. The clk_i driver is on the centre line so that the clk_i and
+# clkb_i spines drop straight from its drains.
+# Matching: the clk_i spine runs down x = 0 past stage 2, so it couples
+# equally into dp and dn. The clkb_i spine stops at the tail gate.
+
+def draw_clock_gate(cell):
+    n_y, p_y = GATE_N_Y, GATE_P_Y
+    step = 0.25 + SD_LENGTH
+
+    # clk inverter
+    xcn = mos(cell, "n", 1.0, 0.15, 1, -6.2, n_y, "right")
+    xcp = mos(cell, "p", 2.0, 0.15, 1, -6.2, p_y, "right")
+
+    # Enable latch
+    xln1 = mos(cell, "n", 0.42, 0.25, 1, -4.32, n_y, "left")
+    xln2 = mos(cell, "n", 0.42, 0.25, 1, -4.32 + step, n_y, "right")
+    xlp1 = mos(cell, "p", 0.42, 0.25, 1, -4.32, p_y, "left")
+    xlp2 = mos(cell, "p", 0.42, 0.25, 1, -4.32 + step, p_y, "right")
+
+    # Driver, clk_i on x = 0
+    xdn2 = mos(cell, "n", 0.42, 0.15, 1, -2.255, n_y, "right")
+    xdn1 = mos(cell, "n", 1.0, 0.15, 1, -0.585, n_y, "right")
+    xdp1 = mos(cell, "p", 3.0, 0.15, 1, -1.025, p_y, "left")
+    xdp2 = mos(cell, "p", 3.0, 0.15, 1, -0.585, p_y, "right")
+
+    # clkb_i inverter
+    xbn = mos(cell, "n", 0.84, 0.15, 1, 0.8, n_y, "right")
+    xbp = mos(cell, "p", 1.0, 0.15, 1, 0.8, p_y, "right")
+
+    # Enable keeper
+    xfn1 = mos(cell, "n", 0.42, 0.25, 1, 2.7, n_y, "left")
+    xfn2 = mos(cell, "n", 0.42, 0.25, 1, 2.7 + step, n_y, "right")
+    xfp1 = mos(cell, "p", 0.42, 0.25, 1, 2.7, p_y, "left")
+    xfp2 = mos(cell, "p", 0.42, 0.25, 1, 2.7 + step, p_y, "right")
+
+    # en inverter
+    xkn = mos(cell, "n", 0.42, 0.25, 1, 5.25, n_y, "left")
+    xkp = mos(cell, "p", 0.42, 0.25, 1, 5.25, p_y, "left")
+
+    # Supplies
+    vss_y, vdd_y = VSS_MID_Y + 0.205, VDD_TOP_Y + 0.205
+    for x, y in (xcn["S"], xln1["S"], xdn2["S"], xdn1["S"], xbn["S"], xfn1["S"], xkn["D"]):
+        strap(cell, "m1", x, y, x, vss_y)
+    for x, y in (xcp["S"], xlp1["S"], xdp1["S"], xbp["S"], xfp1["S"], xkp["D"]):
+        strap(cell, "m1", x, y, x, vdd_y)
+
+    # Columns from each NMOS to the PMOS above
+    for lower, upper in ((xcn["G"], xcp["G"]), (xcn["D"], xcp["D"]),
+                         (xln1["G"], xlp1["G"]), (xln2["D"], xlp2["D"]),
+                         (xdn2["G"], xdp1["G"]), (xdn1["G"], xdp2["G"]), (xdn1["D"], xdp2["D"]),
+                         (xbn["G"], xbp["G"]), (xbn["D"], xbp["D"]),
+                         (xfn1["G"], xfp1["G"]), (xfn2["D"], xfp2["D"]),
+                         (xkn["G"], xkp["G"]), (xkn["S"], xkp["S"])):
+        path(cell, "m1", lower, upper)
+
+    # Channel tracks
+    tracks = ((CLK_Y, (xcn["G"], xfn2["G"])),
+              (CLKN_Y, (xcn["D"], xln2["G"], xdn1["G"])),
+              (EN_Y, (xln2["D"], xfn2["D"], xkn["G"])),
+              (ENB_Y, (xdn2["G"], xfn1["G"], xkn["S"])),
+              (CLKI_Y, (xdn2["D"], xdn1["D"], xbn["G"])))
+    for y, points in tracks:
+        for x, low in points:
+            strap(cell, "m1", x, low, x, y)
+            via(cell, x, y)
+        path(cell, "m2", (points[0][0], y), (points[-1][0], y))
+
+    # PMOS gates reached over the top of the row
+    top_y = xdp2["G"][1]
+    via(cell, *xdp2["G"])
+    via(cell, *xfp2["G"])
+    path(cell, "m2", xdp2["G"], (xfp2["G"][0], top_y), xfp2["G"])
+    via(cell, *xcp["G"])
+    via(cell, *xlp2["G"])
+    path(cell, "m2", xcp["G"], (xlp2["G"][0], xcp["G"][1]), xlp2["G"])
+    pd_y = top_y + 0.1
+    strap(cell, "m1", xlp1["G"][0], xlp1["G"][1], xlp1["G"][0], pd_y)
+    via(cell, xlp1["G"][0], pd_y)
+
+    # Spines start on the driver drains
+    via(cell, *xdn1["D"])
+    via(cell, *xbn["D"])
+    return {"clk": xcp["G"], "pd": (xlp1["G"][0], pd_y),
+            "clk_i": xdn1["D"], "clkb_i": xbn["D"]}
+
+
+# -----------------------------------------------------------------------------
+# Block
+# -----------------------------------------------------------------------------
+
+def draw_latch():
+    cell = layout.create_cell("core_latch")
+    stage2 = draw_stage2(cell)
+    set_half, reset_half = draw_stage3(cell)
+    gate = draw_clock_gate(cell)
+    ports = {"dp": [stage2["dp"]], "dn": [stage2["dn"]]}
+
+    # Latch nodes up to stage 3, gate feed inner and source feed outer
+    (ln_inner, ln_outer), (lp_inner, lp_outer) = stage2["ln"], stage2["lp"]
+    path(cell, "m2", ln_inner, set_half["gate"])
+    path(cell, "m2", lp_inner, reset_half["gate"])
+    jog_y = VDD_MID_Y + 0.205
+    path(cell, "m2", lp_outer, (lp_outer[0], jog_y), (set_half["source"][0], jog_y), set_half["source"])
+    path(cell, "m2", ln_outer, (ln_outer[0], jog_y), (reset_half["source"][0], jog_y), reset_half["source"])
+
+    # Outputs, out to the left side and outb to the right
+    path(cell, "m2", (-OUTPUT_X, OUT_Y), reset_half["cross"])
+    path(cell, "m2", set_half["cross"], (OUTPUT_X, OUTB_Y))
+    ports["out"] = [(-OUTPUT_X, OUT_Y)]
+    ports["outb"] = [(OUTPUT_X, OUTB_Y)]
+
+    # Clock spines, metal 1 where they cross the stage 3 and stage 2 tracks
+    clk_i, clkb_i = gate["clk_i"], gate["clkb_i"]
+    for x in (clk_i[0], clkb_i[0]):
+        via(cell, x, SETB_Y)
+        via(cell, x, RISER_Y)
+        strap(cell, "m1", x, SETB_Y, x, RISER_Y)
+    path(cell, "m2", clk_i, (0, SETB_Y))
+    path(cell, "m2", (0, RISER_Y), (0, SPINE_Y))
+    via(cell, 0, SPINE_Y)
+    path(cell, "m1", (0, SPINE_Y), (0, PORT_Y))
+    via(cell, 0, PORT_Y)
+    ports["clk_i"] = [(0, PORT_Y)]
+    tail = stage2["clkb_i"]
+    path(cell, "m2", clkb_i, (clkb_i[0], SETB_Y))
+    path(cell, "m2", (clkb_i[0], RISER_Y), (clkb_i[0], tail[1]), tail)
+    via(cell, *tail)
+
+    # Inputs from the top
+    top_y = VDD_TOP_Y + 0.205
+    for name in ("clk", "pd"):
+        path(cell, "m2", gate[name], (gate[name][0], top_y))
+        ports[name] = [(gate[name][0], top_y)]
+
+    # Supply taps and wells, vss joined by a metal 2 strap on the right and
+    # vdd on the left
+    rail(cell, "p", -SIDE_X, VSS_LOW_Y, SIDE_X)
+    rail(cell, "n", -SIDE_X, VDD_MID_Y, SIDE_X)
+    rail(cell, "p", -SIDE_X, VSS_MID_Y, SIDE_X)
+    rail(cell, "n", -SIDE_X, VDD_TOP_Y, SIDE_X)
+    edge = SIDE_X + WELL
+    rect(cell, "nwell", -edge, STAGE2_P_Y - 0.18, edge, STAGE3_P_Y + 1.18)
+    rect(cell, "nwell", -edge, GATE_P_Y - 0.18, edge, VDD_TOP_Y + 0.41 + WELL)
+    vss = [(SUPPLY_X, VSS_LOW_Y + 0.205), (SUPPLY_X, VSS_MID_Y + 0.205)]
+    vdd = [(-SUPPLY_X, VDD_MID_Y + 0.205), (-SUPPLY_X, top_y)]
+    for low, high in (vss, vdd):
+        via(cell, *low)
+        via(cell, *high)
+        path(cell, "m2", low, high)
+    ports["vss"] = [(-1.85, VSS_LOW_Y + 0.205), (1.85, VSS_LOW_Y + 0.205)] + vss
+    ports["vdd"] = [(-3.0, top_y), (3.0, top_y)] + vdd
+    for x, y in ports["vss"][:2] + ports["vdd"][:2]:
+        via(cell, x, y)
+
+    for points in ports.values():
+        for point in points:
+            landing(cell, *point)
+    return cell, ports
+
+
 # =============================================================================
 # Core assembly
 # =============================================================================
