@@ -224,8 +224,9 @@ def tap(cell, kind, x1, y, x2, height=0.41):
     for index in range(count):
         cx = start + index * LICON_PITCH
         rect(cell, "licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-    rect(cell, "li", start - 0.085 - 0.08, cy - 0.085, start + (count - 1) * LICON_PITCH + 0.085 + 0.08, cy + 0.085)
-    mcons = int((x2 - x1 - 0.4) / MCON_PITCH + 1e-6) + 1
+    li_low, li_high = start - 0.085 - 0.08, start + (count - 1) * LICON_PITCH + 0.085 + 0.08
+    rect(cell, "li", li_low, cy - 0.085, li_high, cy + 0.085)
+    mcons = int((li_high - li_low - CONTACT) / MCON_PITCH + 1e-6) + 1
     start = (x1 + x2) / 2 - (mcons - 1) * MCON_PITCH / 2
     for index in range(mcons):
         cx = start + index * MCON_PITCH
