@@ -606,19 +606,25 @@ STAGE2_LP_Y     = 2.55    # cross-coupling tracks
 STAGE2_LN_Y     = 3.05
 STAGE2_RISE_Y   = 3.6
 STAGE3_INPUT_X  = STAGE2_GAP + 0.835   # stage 3 input gates over the stage 2 drains
-STAGE3_P_Y      = 6.3
-STAGE3_N_Y      = 8.9
+STAGE3_P_Y      = 6.7
+STAGE3_N_Y      = 9.3
 PORT_Y          = 0.75    # bottom port pads
-SIDE_X          = 6.2     # tap ends
-OUTPUT_X        = 5.5     # out and outb pads
-SUPPLY_X        = 6.1     # vdd strap on the left, vss strap on the right
-SPINE_Y         = 3.5     # clk_i spine from metal 2 to metal 1
-VSS_LOW_Y       = 0.0     # substrate tap under stage 2
-VDD_MID_Y       = 5.55    # well tap between stage 2 and stage 3
-VSS_MID_Y       = 11.1    # substrate tap between stage 3 and the clock gate
-GATE_N_Y        = 11.9
-GATE_P_Y        = 15.95
-VDD_TOP_Y       = 19.7    # well tap over the clock gate
+SIDE_X          = 6.2     # tap ends on the left
+OUTPUT_X        = 5.5     # out pad on the left
+SUPPLY_X        = 6.1     # vss strap on the left
+CLKB_Y          = 5.52    # clkb_i track over the stage 2 PMOS
+VSS_LOW_Y       = 0.0     # substrate tap under stage 2 and the clock gate
+VDD_MID_Y       = 5.95    # well tap between stage 2 and stage 3
+VSS_MID_Y       = 11.5    # substrate tap over stage 3
+VDD_MID_END     = 5.45    # right ends of the stage 3 taps, clear of the clock gate
+VSS_MID_END     = 4.5
+
+# Clock gate, beside stage 2 on the right
+GATE_X          = 5.9     # clkb_i inverter
+GATE_N_Y        = 0.8
+GATE_P_Y        = 4.85
+VDD_GATE_Y      = 8.6     # well tap over the clock gate
+WIRE            = 0.14    # signal wires where no via lands
 
 # Stage 3 channel tracks, from the bottom
 RISER_Y         = STAGE3_P_Y + 0.75
@@ -653,9 +659,12 @@ def rail(cell, kind, x1, y, x2):
     return centre
 
 
-def path(cell, layer, *points):
+def path(cell, layer, *points, width=None):
+    """Straps through the points. A segment under 0.5 um keeps the default
+    width, because a narrow neck between two pads leaves a notch."""
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        strap(cell, layer, x1, y1, x2, y2)
+        short = abs(x2 - x1) + abs(y2 - y1) < 0.5
+        strap(cell, layer, x1, y1, x2, y2, None if short else width)
 
 
 def mirrored(cell, sign, kind, w, l, nf, x, y, gate_side):
@@ -715,7 +724,7 @@ def draw_stage2(cell):
     strap(cell, "m1", xpn["D"][0], tail_y, tail_left["S"][0], tail_y)
     strap(cell, "m1", xpp["S"][0], tail_y, tail_right["D"][0], tail_y)
     # The halves join in local interconnect below the diffusion, clear of
-    # the clk_i spine, which is metal 1 there.
+    # the vdd strip on x = 0.
     link_y = STAGE2_P_Y - 0.3
     path(cell, "li", (tail_left["S"][0], STAGE2_P_Y + 0.1), (tail_left["S"][0], link_y),
          (tail_right["D"][0], link_y), (tail_right["D"][0], STAGE2_P_Y + 0.1))
@@ -723,14 +732,14 @@ def draw_stage2(cell):
     # Latch nodes and cross-coupled gates
     path(cell, "m1", xnn["D"], xpn["S"])
     path(cell, "m1", xrp["D"], xpp["D"])
-    path(cell, "m1", xpn["G"], (xpn["G"][0], xnn["G"][1]), xnn["G"])
-    path(cell, "m1", xpp["G"], (xpp["G"][0], xnp["G"][1]), xnp["G"])
+    path(cell, "m1", xpn["G"], (xpn["G"][0], xnn["G"][1]), xnn["G"], width=WIRE)
+    path(cell, "m1", xpp["G"], (xpp["G"][0], xnp["G"][1]), xnp["G"], width=WIRE)
     lp_left, lp_right = (xpn["G"][0], STAGE2_LP_Y), (xrp["D"][0], STAGE2_LP_Y)
     ln_left, ln_right = (xnn["D"][0], STAGE2_LN_Y), (xpp["G"][0], STAGE2_LN_Y)
     for point in (lp_left, lp_right, ln_left, ln_right):
         via(cell, *point)
-    path(cell, "m2", lp_left, lp_right)
-    path(cell, "m2", ln_left, ln_right)
+    path(cell, "m2", lp_left, lp_right, width=WIRE)
+    path(cell, "m2", ln_left, ln_right, width=WIRE)
 
     # Stage 3 feeds, two of each latch node
     lp_inner = (xrp["D"][0], STAGE2_RISE_Y)
@@ -741,7 +750,7 @@ def draw_stage2(cell):
     # D nodes down to their pads
     for device in (xrn, xrp):
         x, y = device["G"]
-        strap(cell, "m1", x, y, x, PORT_Y)
+        path(cell, "m1", (x, y), (x, PORT_Y), width=WIRE)
         via(cell, x, PORT_Y)
     return {"dp": (xrn["G"][0], PORT_Y), "dn": (xrp["G"][0], PORT_Y),
             "lp": (lp_inner, lp_left), "ln": (ln_inner, ln_right),
@@ -774,17 +783,19 @@ def stage3_half(cell, sign, main_w, main_nf, chain_w, own_y, cross_y):
     strap(cell, "m1", vss[0], vss[1], vss[0], vss_y)
 
     # Gate and drain columns
-    path(cell, "m1", input_p["G"], input_n["G"])
-    path(cell, "m1", strip(input_p, 0), strip(input_n, 0))
-    path(cell, "m1", keeper_p["G"], cross_n["G"])
-    path(cell, "m1", own_n["G"], (own_n["G"][0], main_p["G"][1]), main_p["G"])
-    path(cell, "m1", strip(main_p, 1), strip(own_n, 1))
+    path(cell, "m1", input_p["G"], input_n["G"], width=WIRE)
+    path(cell, "m1", strip(input_p, 0), strip(input_n, 0), width=WIRE)
+    path(cell, "m1", keeper_p["G"], cross_n["G"], width=WIRE)
+    path(cell, "m1", own_n["G"], (own_n["G"][0], main_p["G"][1]), main_p["G"], width=WIRE)
+    output = (strip(main_p, 1)[0], own_y)
+    path(cell, "m1", strip(main_p, 1), output)
+    path(cell, "m1", output, strip(own_n, 1), width=WIRE)
 
     # Latch node feeds
     gate_feed = (input_p["G"][0], RISER_Y)
     source = strip(input_n, 1)
     source_feed = (source[0], RISER_Y)
-    strap(cell, "m1", source[0], source[1], source[0], RISER_Y)
+    path(cell, "m1", source, (source[0], RISER_Y), width=WIRE)
     via(cell, *gate_feed)
     via(cell, *source_feed)
 
@@ -793,16 +804,17 @@ def stage3_half(cell, sign, main_w, main_nf, chain_w, own_y, cross_y):
     gate = (own_n["G"][0], SETB_Y)
     via(cell, *drain)
     via(cell, *gate)
-    path(cell, "m2", drain, gate)
+    path(cell, "m2", drain, gate, width=WIRE)
 
     # Own output and the other side's gate
     keeper = strip(keeper_p, 1)
-    strap(cell, "m1", keeper[0], keeper[1], keeper[0], own_y)
+    path(cell, "m1", keeper, (keeper[0], own_y), width=WIRE)
     via(cell, keeper[0], own_y)
     via(cell, strip(main_p, 1)[0], own_y)
     cross = (keeper_p["G"][0], cross_y)
     via(cell, *cross)
-    return {"gate": gate_feed, "source": source_feed, "cross": cross}
+    return {"gate": gate_feed, "source": source_feed, "cross": cross,
+            "own": strip(own_n, 1)}
 
 
 def draw_stage3(cell):
@@ -814,48 +826,52 @@ def draw_stage3(cell):
 # -----------------------------------------------------------------------------
 # Clock gate
 # -----------------------------------------------------------------------------
-# Each NMOS sits under the PMOS with the same gate, joined by a metal 1
-# column. The clk_i driver is on the centre line so that the clk_i and
-# clkb_i spines drop straight from its drains.
-# Matching: the clk_i spine runs down x = 0 past stage 2, so it couples
-# equally into dp and dn. The clkb_i spine stops at the tail gate.
+# The gate stands right of stage 2 on the stage 2 substrate tap, the clkb_i
+# inverter nearest the centre and the clk_i driver next to it, so clk_i and
+# clkb_i stay short. Each NMOS sits under the PMOS with the same gate, joined
+# by a metal 1 column.
 
 def draw_clock_gate(cell):
     n_y, p_y = GATE_N_Y, GATE_P_Y
     step = 0.25 + SD_LENGTH
-
-    # clk inverter
-    xcn = mos(cell, "n", 1.0, 0.15, 1, -6.2, n_y, "right")
-    xcp = mos(cell, "p", 2.0, 0.15, 1, -6.2, p_y, "right")
-
-    # Enable latch
-    xln1 = mos(cell, "n", 0.42, 0.25, 1, -4.32, n_y, "left")
-    xln2 = mos(cell, "n", 0.42, 0.25, 1, -4.32 + step, n_y, "right")
-    xlp1 = mos(cell, "p", 0.42, 0.25, 1, -4.32, p_y, "left")
-    xlp2 = mos(cell, "p", 0.42, 0.25, 1, -4.32 + step, p_y, "right")
-
-    # Driver, clk_i on x = 0
-    xdn2 = mos(cell, "n", 0.42, 0.15, 1, -2.255, n_y, "right")
-    xdn1 = mos(cell, "n", 1.0, 0.15, 1, -0.585, n_y, "right")
-    xdp1 = mos(cell, "p", 3.0, 0.15, 1, -1.025, p_y, "left")
-    xdp2 = mos(cell, "p", 3.0, 0.15, 1, -0.585, p_y, "right")
+    x = GATE_X
+    driver = x + 1.45
 
     # clkb_i inverter
-    xbn = mos(cell, "n", 0.84, 0.15, 1, 0.8, n_y, "right")
-    xbp = mos(cell, "p", 1.0, 0.15, 1, 0.8, p_y, "right")
+    xbn = mos(cell, "n", 0.84, 0.15, 1, x, n_y, "right")
+    xbp = mos(cell, "p", 1.0, 0.15, 1, x, p_y, "right")
+
+    # Driver, the PMOS pair in series on one diffusion
+    xdn2 = mos(cell, "n", 0.42, 0.15, 1, driver, n_y, "right")
+    xdp1 = mos(cell, "p", 3.0, 0.15, 1, driver + 1.23, p_y, "left")
+    xdn1 = mos(cell, "n", 1.0, 0.15, 1, driver + 1.67, n_y, "right")
+    xdp2 = mos(cell, "p", 3.0, 0.15, 1, driver + 1.67, p_y, "right")
+
+    # clk inverter
+    xcn = mos(cell, "n", 1.0, 0.15, 1, driver + 3.1, n_y, "right")
+    xcp = mos(cell, "p", 2.0, 0.15, 1, driver + 3.1, p_y, "right")
+
+    # Enable latch
+    latch = driver + 4.98
+    xln1 = mos(cell, "n", 0.42, 0.25, 1, latch, n_y, "left")
+    xln2 = mos(cell, "n", 0.42, 0.25, 1, latch + step, n_y, "right")
+    xlp1 = mos(cell, "p", 0.42, 0.25, 1, latch, p_y, "left")
+    xlp2 = mos(cell, "p", 0.42, 0.25, 1, latch + step, p_y, "right")
 
     # Enable keeper
-    xfn1 = mos(cell, "n", 0.42, 0.25, 1, 2.7, n_y, "left")
-    xfn2 = mos(cell, "n", 0.42, 0.25, 1, 2.7 + step, n_y, "right")
-    xfp1 = mos(cell, "p", 0.42, 0.25, 1, 2.7, p_y, "left")
-    xfp2 = mos(cell, "p", 0.42, 0.25, 1, 2.7 + step, p_y, "right")
+    keeper = driver + 7.52
+    xfn1 = mos(cell, "n", 0.42, 0.25, 1, keeper, n_y, "left")
+    xfn2 = mos(cell, "n", 0.42, 0.25, 1, keeper + step, n_y, "right")
+    xfp1 = mos(cell, "p", 0.42, 0.25, 1, keeper, p_y, "left")
+    xfp2 = mos(cell, "p", 0.42, 0.25, 1, keeper + step, p_y, "right")
 
     # en inverter
-    xkn = mos(cell, "n", 0.42, 0.25, 1, 5.25, n_y, "left")
-    xkp = mos(cell, "p", 0.42, 0.25, 1, 5.25, p_y, "left")
+    xkn = mos(cell, "n", 0.42, 0.25, 1, driver + 10.07, n_y, "left")
+    xkp = mos(cell, "p", 0.42, 0.25, 1, driver + 10.07, p_y, "left")
+    end = driver + 11.05
 
     # Supplies
-    vss_y, vdd_y = VSS_MID_Y + 0.205, VDD_TOP_Y + 0.205
+    vss_y, vdd_y = VSS_LOW_Y + 0.205, VDD_GATE_Y + 0.205
     for x, y in (xcn["S"], xln1["S"], xdn2["S"], xdn1["S"], xbn["S"], xfn1["S"], xkn["D"]):
         strap(cell, "m1", x, y, x, vss_y)
     for x, y in (xcp["S"], xlp1["S"], xdp1["S"], xbp["S"], xfp1["S"], xkp["D"]):
@@ -868,37 +884,37 @@ def draw_clock_gate(cell):
                          (xbn["G"], xbp["G"]), (xbn["D"], xbp["D"]),
                          (xfn1["G"], xfp1["G"]), (xfn2["D"], xfp2["D"]),
                          (xkn["G"], xkp["G"]), (xkn["S"], xkp["S"])):
-        path(cell, "m1", lower, upper)
+        path(cell, "m1", lower, upper, width=WIRE)
 
-    # Channel tracks
+    # Channel tracks; xfp2 drops to clkn from above
     tracks = ((CLK_Y, (xcn["G"], xfn2["G"])),
-              (CLKN_Y, (xcn["D"], xln2["G"], xdn1["G"])),
+              (CLKN_Y, (xdn1["G"], xcn["D"], xln2["G"], xfp2["G"])),
               (EN_Y, (xln2["D"], xfn2["D"], xkn["G"])),
               (ENB_Y, (xdn2["G"], xfn1["G"], xkn["S"])),
-              (CLKI_Y, (xdn2["D"], xdn1["D"], xbn["G"])))
+              (CLKI_Y, (xbn["G"], xdn2["D"], xdn1["D"])))
     for y, points in tracks:
         for x, low in points:
-            strap(cell, "m1", x, low, x, y)
+            path(cell, "m1", (x, low), (x, y), width=WIRE)
             via(cell, x, y)
-        path(cell, "m2", (points[0][0], y), (points[-1][0], y))
+        path(cell, "m2", (points[0][0], y), (points[-1][0], y), width=WIRE)
 
-    # PMOS gates reached over the top of the row
-    top_y = xdp2["G"][1]
-    via(cell, *xdp2["G"])
-    via(cell, *xfp2["G"])
-    path(cell, "m2", xdp2["G"], (xfp2["G"][0], top_y), xfp2["G"])
+    # clk to the latch PMOS over the top of the row
     via(cell, *xcp["G"])
     via(cell, *xlp2["G"])
-    path(cell, "m2", xcp["G"], (xlp2["G"][0], xcp["G"][1]), xlp2["G"])
-    pd_y = top_y + 0.1
-    strap(cell, "m1", xlp1["G"][0], xlp1["G"][1], xlp1["G"][0], pd_y)
+    path(cell, "m2", xcp["G"], (xlp2["G"][0], xcp["G"][1]), xlp2["G"], width=WIRE)
+    pd_y = xdp2["G"][1] + 0.1
+    path(cell, "m1", xlp1["G"], (xlp1["G"][0], pd_y), width=WIRE)
     via(cell, xlp1["G"][0], pd_y)
 
-    # Spines start on the driver drains
-    via(cell, *xdn1["D"])
-    via(cell, *xbn["D"])
-    return {"clk": xcp["G"], "pd": (xlp1["G"][0], pd_y),
-            "clk_i": xdn1["D"], "clkb_i": xbn["D"]}
+    # clk_i down to its pad from the clkb_i inverter gate, clkb_i out over
+    # the stage 2 PMOS
+    clk_i = (xbn["G"][0], PORT_Y)
+    path(cell, "m1", xbn["G"], clk_i, width=WIRE)
+    via(cell, *clk_i)
+    clkb_i = (xbp["D"][0], CLKB_Y)
+    via(cell, *clkb_i)
+    return {"clk": xcp["G"], "pd": (xlp1["G"][0], pd_y), "clk_i": clk_i,
+            "clkb_i": clkb_i, "vdd": xbp["S"][0], "end": end}
 
 
 # -----------------------------------------------------------------------------
@@ -910,63 +926,55 @@ def draw_latch():
     stage2 = draw_stage2(cell)
     set_half, reset_half = draw_stage3(cell)
     gate = draw_clock_gate(cell)
-    ports = {"dp": [stage2["dp"]], "dn": [stage2["dn"]]}
+    end = gate["end"]
+    top_y = VSS_MID_Y + 0.205
+    ports = {"dp": [stage2["dp"]], "dn": [stage2["dn"]], "clk_i": [gate["clk_i"]]}
 
     # Latch nodes up to stage 3, gate feed inner and source feed outer
     (ln_inner, ln_outer), (lp_inner, lp_outer) = stage2["ln"], stage2["lp"]
-    path(cell, "m2", ln_inner, set_half["gate"])
-    path(cell, "m2", lp_inner, reset_half["gate"])
+    path(cell, "m2", ln_inner, set_half["gate"], width=WIRE)
+    path(cell, "m2", lp_inner, reset_half["gate"], width=WIRE)
     jog_y = VDD_MID_Y + 0.205
-    path(cell, "m2", lp_outer, (lp_outer[0], jog_y), (set_half["source"][0], jog_y), set_half["source"])
-    path(cell, "m2", ln_outer, (ln_outer[0], jog_y), (reset_half["source"][0], jog_y), reset_half["source"])
+    path(cell, "m2", lp_outer, (lp_outer[0], jog_y), (set_half["source"][0], jog_y), set_half["source"], width=WIRE)
+    path(cell, "m2", ln_outer, (ln_outer[0], jog_y), (reset_half["source"][0], jog_y), reset_half["source"], width=WIRE)
 
-    # Outputs, out to the left side and outb to the right
-    path(cell, "m2", (-OUTPUT_X, OUT_Y), reset_half["cross"])
-    path(cell, "m2", set_half["cross"], (OUTPUT_X, OUTB_Y))
+    # Outputs, out to the left side and outb up to the top edge
+    outb_x = reset_half["own"][0]
+    path(cell, "m2", (-OUTPUT_X, OUT_Y), reset_half["cross"], width=WIRE)
+    path(cell, "m2", set_half["cross"], (outb_x, OUTB_Y), width=WIRE)
+    via(cell, *reset_half["own"])
+    path(cell, "m2", reset_half["own"], (outb_x, top_y), width=WIRE)
     ports["out"] = [(-OUTPUT_X, OUT_Y)]
-    ports["outb"] = [(OUTPUT_X, OUTB_Y)]
+    ports["outb"] = [(outb_x, top_y)]
 
-    # Clock spines, metal 1 where they cross the stage 3 and stage 2 tracks
-    clk_i, clkb_i = gate["clk_i"], gate["clkb_i"]
-    for x in (clk_i[0], clkb_i[0]):
-        via(cell, x, SETB_Y)
-        via(cell, x, RISER_Y)
-        strap(cell, "m1", x, SETB_Y, x, RISER_Y)
-    path(cell, "m2", clk_i, (0, SETB_Y))
-    path(cell, "m2", (0, RISER_Y), (0, SPINE_Y))
-    via(cell, 0, SPINE_Y)
-    path(cell, "m1", (0, SPINE_Y), (0, PORT_Y))
-    via(cell, 0, PORT_Y)
-    ports["clk_i"] = [(0, PORT_Y)]
-    tail = stage2["clkb_i"]
-    path(cell, "m2", clkb_i, (clkb_i[0], SETB_Y))
-    path(cell, "m2", (clkb_i[0], RISER_Y), (clkb_i[0], tail[1]), tail)
-    via(cell, *tail)
+    # clkb_i to the stage 2 tail, metal 1 past the latch node risers
+    tail, clkb_i = stage2["clkb_i"], gate["clkb_i"]
+    turn = (STAGE2_GAP + 1.45, CLKB_Y)
+    via(cell, *turn)
+    path(cell, "m2", turn, clkb_i, width=WIRE)
+    path(cell, "m1", turn, (tail[0], CLKB_Y), tail, width=WIRE)
 
     # Inputs from the top
-    top_y = VDD_TOP_Y + 0.205
     for name in ("clk", "pd"):
-        path(cell, "m2", gate[name], (gate[name][0], top_y))
+        path(cell, "m2", gate[name], (gate[name][0], top_y), width=WIRE)
         ports[name] = [(gate[name][0], top_y)]
 
-    # Supply taps and wells, vss joined by a metal 2 strap on the right and
-    # vdd on the left
-    rail(cell, "p", -SIDE_X, VSS_LOW_Y, SIDE_X)
-    rail(cell, "n", -SIDE_X, VDD_MID_Y, SIDE_X)
-    rail(cell, "p", -SIDE_X, VSS_MID_Y, SIDE_X)
-    rail(cell, "n", -SIDE_X, VDD_TOP_Y, SIDE_X)
+    # Supply taps and wells. The stage 3 well tap reaches the clock gate
+    # tap through the clkb_i inverter's vdd strip; vss is joined by a metal 2
+    # strap on the left.
+    rail(cell, "p", -SIDE_X, VSS_LOW_Y, end)
+    rail(cell, "n", -SIDE_X, VDD_MID_Y, VDD_MID_END)
+    rail(cell, "p", -SIDE_X, VSS_MID_Y, VSS_MID_END)
+    rail(cell, "n", GATE_X - 0.2, VDD_GATE_Y, end)
+    strap(cell, "m1", VDD_MID_END - 0.3, jog_y, gate["vdd"], jog_y)
     edge = SIDE_X + WELL
     rect(cell, "nwell", -edge, STAGE2_P_Y - 0.18, edge, STAGE3_P_Y + 1.18)
-    rect(cell, "nwell", -edge, GATE_P_Y - 0.18, edge, VDD_TOP_Y + 0.41 + WELL)
-    vss = [(SUPPLY_X, VSS_LOW_Y + 0.205), (SUPPLY_X, VSS_MID_Y + 0.205)]
-    vdd = [(-SUPPLY_X, VDD_MID_Y + 0.205), (-SUPPLY_X, top_y)]
-    for low, high in (vss, vdd):
-        via(cell, *low)
-        via(cell, *high)
-        path(cell, "m2", low, high)
-    ports["vss"] = [(-1.85, VSS_LOW_Y + 0.205), (1.85, VSS_LOW_Y + 0.205)] + vss
-    ports["vdd"] = [(-3.0, top_y), (3.0, top_y)] + vdd
-    for x, y in ports["vss"][:2] + ports["vdd"][:2]:
+    rect(cell, "nwell", GATE_X - 0.2 - WELL, GATE_P_Y - 0.18, end + WELL, VDD_GATE_Y + 0.41 + WELL)
+    vss = [(-SUPPLY_X, VSS_LOW_Y + 0.205), (-SUPPLY_X, top_y)]
+    path(cell, "m2", *vss)
+    ports["vss"] = vss + [(end - 0.3, VSS_LOW_Y + 0.205)]
+    ports["vdd"] = [(end - 0.3, VDD_GATE_Y + 0.205)]
+    for x, y in ports["vss"] + ports["vdd"]:
         via(cell, x, y)
 
     for points in ports.values():
@@ -979,7 +987,7 @@ def draw_latch():
 # Core assembly
 # =============================================================================
 
-GAP = 4.0       # routing channel between stage 1 and the latch
+GAP = 1.5       # routing channel between stage 1 and the latch
 TRUNK = 2.0     # supply trunks outside the blocks
 
 
@@ -1017,7 +1025,16 @@ def draw_core():
         (x1, y1), (x2, y2) = below[name][0], above[name][0]
         land(core, x1, y1)
         land(core, x2, y2)
-        riser(core, x1, y1, x2, y2, jog if name != "clk_i" else snap(jog - 1.0))
+        if name != "clk_i":
+            riser(core, x1, y1, x2, y2, jog)
+            continue
+
+        # clk_i passes over the dn riser on metal 4
+        strap(core, "m3", x1, y1, x1, jog)
+        stack(core, x1, jog, "m3", "m4")
+        strap(core, "m4", x1, jog, x2, jog)
+        stack(core, x2, jog, "m3", "m4")
+        strap(core, "m3", x2, jog, x2, y2)
 
     # Supply trunks on metal 3 left (vss) and right (vdd), fed by metal 4
     left = snap(min(lower.left, upper.left) - TRUNK)
