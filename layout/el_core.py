@@ -741,11 +741,14 @@ def draw_stage2(cell):
     path(cell, "m2", lp_left, lp_right, width=WIRE)
     path(cell, "m2", ln_left, ln_right, width=WIRE)
 
-    # Stage 3 feeds, two of each latch node
+    # Stage 3 feeds, two of each latch node. The source feeds leave from the
+    # top of the gate columns to keep them short beside the gate feeds.
     lp_inner = (xrp["D"][0], STAGE2_RISE_Y)
     ln_inner = (xnn["D"][0], STAGE2_RISE_Y)
     via(cell, *lp_inner)
     via(cell, *ln_inner)
+    via(cell, *xpn["G"])
+    via(cell, *xpp["G"])
 
     # D nodes down to their pads
     for device in (xrn, xrp):
@@ -753,7 +756,7 @@ def draw_stage2(cell):
         path(cell, "m1", (x, y), (x, PORT_Y), width=WIRE)
         via(cell, x, PORT_Y)
     return {"dp": (xrn["G"][0], PORT_Y), "dn": (xrp["G"][0], PORT_Y),
-            "lp": (lp_inner, lp_left), "ln": (ln_inner, ln_right),
+            "lp": (lp_inner, xpn["G"]), "ln": (ln_inner, xpp["G"]),
             "clkb_i": tail_right["G"]}
 
 
