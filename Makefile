@@ -7,7 +7,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build demo test unit clean
+.PHONY: all build demo test unit crossings clean
 
 all: build
 
@@ -45,6 +45,14 @@ test: build
 
 unit: build
 	python3 tests/run_tests.py
+
+# -----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# -----------------------------------------------------------------------------
+
+# The crossings configuration includes no locked limits, so only its rows run.
+crossings: build
+	$(SIGNOFF) run crossings/ember_latch_crossings.toml --only spec -j $(JOBS)
 
 clean:
 	rm -rf build
