@@ -172,12 +172,76 @@ Each held for the plan as it stood.
      - Flow, not built yet
      - open (pending)
 
-4. Status
+4. Findings on the first cut
+============================
+
+The first cut (every block as transistors, the controller co-simulated,
+every schematic row met at three corners) was reviewed by reading its
+netlists and benches and by runs outside its own benches. The following
+table lists the findings that fall to the benches. Each figure comes from
+`signoff sim signoff/ember_latch.toml BENCH --corner CORNER --samples 0` on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R14
+     - The power bench ran at trim code 0. At code +15 or -15 the bank
+       switches fifteen more units every cycle, so a row judged at the
+       lightest code does not hold for a trimmed part.
+     - Minor (under 120 uW)
+     - The power bench finds the trip point at code +15 and at code -15 and
+       alternates the decisions 5 mV either side of it. The larger of the
+       two powers is the figure of the row.
+     - ``power`` at tt (row power): 105.1 uW at code -15 and at +15,
+       against 92.3 uW at code 0 before
+     - passes
+   * - R15
+     - Each input pin carries 119 fF in precharge and 154 fF in evaluation
+       at tt (small signal at 10 MHz), against 25 fF in the plan, and stage
+       1 kicks each pin by -20 mV after the rising edge and +52 mV after
+       the falling edge through 1 kohm. Neither was reported.
+     - Moderate (loads the user's source)
+     - Reported rows input_cap, kick and kick_diff. Three changes of the
+       input switches were tried (design notes, section 4). A narrower
+       PMOS cuts the capacitance and raises the kick, and kick compensation
+       from the clock cuts the kick and costs 10 to 15 uW at the worst
+       trim code, so none is kept. The kick must be reduced at its source
+       in stage 1.
+     - ``input_cap`` and ``kick`` at three corners: 154.4 fF and 70.9 mV
+       at ff_hot, at most 1.3 mV across the pins
+     - reported; reduction open (pending)
+   * - R16
+     - With INP through 1 kohm and INN through 10 ohm, the trip point after
+       calibration moves by 10 to 15 mV. Calibration shorts the inputs to
+       VCM through the shunt gates and never sees the sources, and the
+       common-mode kick becomes differential wherever the source
+       impedances differ.
+     - High in use (outside the specification's matched sources)
+     - Measured and reported. The fix is less kick at its source (stage 1,
+       or compensation charge), which also serves R15. Kick compensation in
+       the switch block halved the shift at tt (6.0 mV) and was not kept
+       for its power.
+     - ``unequal_sources`` at three corners (row unequal_sources_shift):
+       13.1 mV at tt, 10.0 mV at ss_cold, 15.3 mV at ff_hot
+     - reported; fix open (pending)
+
+5. Status
 =========
 
 A status of passes means that the covering bench met its row at tt, ss_cold
 and ff_hot in `signoff run signoff/ember_latch.toml` on the schematic, with
 the figures given in the README (switch 1.03 kohm, delay 1.14 ns, trim range
 31.2 mV and offset after calibration within +-2.24 mV at their worst corner,
-no wrong decision in function, function_duty55 and wake, 92.3 uW at tt). A
-case marked open is listed in signoff/pending with the part that it waits for.
+no wrong decision in function, function_duty55 and wake). The power figure of
+R14 (105.1 uW at tt) comes from `signoff sim` of the power bench at tt after
+it moved to the full-scale codes. A status of reported means that the
+covering row prints its figure at every corner and has no limit. A case
+marked open is listed in signoff/pending with the part that it waits for.
