@@ -180,7 +180,7 @@ every schematic row met at three corners) was reviewed by reading its
 netlists and benches and by runs outside its own benches. The following
 table lists the findings that fall to the benches. Each figure comes from
 `signoff sim signoff/ember_latch.toml BENCH --corner CORNER --samples 0` on
-the schematic.
+the schematic, and the spec run of the fault check repeated them.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ the schematic.
      - The power bench finds the trip point at code +15 and at code -15 and
        alternates the decisions 5 mV either side of it. The larger of the
        two powers is the figure of the row.
-     - ``power`` at tt (row power): 105.1 uW at code -15 and at +15,
+     - ``power`` at tt (row power): 105.1 uW at code +15 and at -15,
        against 92.3 uW at code 0 before
      - passes
    * - R15
@@ -240,8 +240,8 @@ A status of passes means that the covering bench met its row at tt, ss_cold
 and ff_hot in `signoff run signoff/ember_latch.toml` on the schematic, with
 the figures given in the README (switch 1.03 kohm, delay 1.14 ns, trim range
 31.2 mV and offset after calibration within +-2.24 mV at their worst corner,
-no wrong decision in function, function_duty55 and wake). The power figure of
-R14 (105.1 uW at tt) comes from `signoff sim` of the power bench at tt after
-it moved to the full-scale codes. A status of reported means that the
+no wrong decision in function, function_duty55 and wake). The spec run of the
+clean copy in `signoff run signoff/ember_latch.toml --only faults -j 3` gave
+the same figures after these changes, with 105.1 uW at tt for R14. A status of reported means that the
 covering row prints its figure at every corner and has no limit. A case
 marked open is listed in signoff/pending with the part that it waits for.
