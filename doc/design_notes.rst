@@ -124,7 +124,9 @@ power-down.
 ===============================
 
 The following points were found while building the blocks and are not yet
-mended. None of them misses a row of the specification.
+mended. None of them misses a row of the specification. The input
+capacitance comes from `signoff sim signoff/ember_latch.toml input_cap
+--corner tt --samples 0` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -132,28 +134,287 @@ mended. None of them misses a row of the specification.
    * - Point
      - Figure
      - Budget
-   * - Input node capacitance (stage 1 pair and 24 um switches)
-     - not measured; the pair's gate area alone suggests about 50 fF
+   * - Input pin capacitance at 10 MHz, stage 1 pair and 24 um switches
+     - 119 fF in precharge, 154 fF in evaluation (tt)
      - 25 fF
-   * - Stage 2 and stage 3 power at tt
-     - 25.4 uW (hand run)
-     - 25 uW
-   * - Stage 3 falling edge at ss_cold
-     - 354 ps (hand run)
-     - 350 ps
-   * - C_D at code 15
-     - above 32 fF
-     - 32 fF at mid-code
-   * - Untrimmed offset sigma at tt
-     - 3.4 mV (56 samples, stage 1 with trim bank, hand run)
-     - 3 mV aim
+
+Earlier hand runs of block fixtures also gave stage 2 and stage 3 power
+(25.4 uW at tt), stage 3's falling edge at ss_cold (354 ps), C_D at code 15
+(above 32 fF) and the untrimmed offset sigma (3.4 mV over 56 samples of
+stage 1 with the trim bank). Those fixtures are not kept, so their figures
+are dropped. The spread of the untrimmed offset is given by the row
+offset_untrimmed over 20 samples at each corner.
 
 The trim law is more compressed than planned: the first step is 1.26 to 1.34
 times the mean step (2.62, 3.57 and 4.34 mV at ss_cold, tt and ff_hot in the
 trim_range bench), where the plan expected about 1.2. Half the first step at
 ff_hot, 2.2 mV, is most of the residual offset there.
 
-4. CPU time
+4. Input loading and kickback
+=============================
+
+4.1 Figures of the first cut
+----------------------------
+
+The following table gives the input capacitance and the kick of the
+schematic, from `signoff sim signoff/ember_latch.toml input_cap --corner
+CORNER --samples 0` and the same command for kick, and the spec run of the
+fault check gave the same figures. The capacitance is the
+worst of INP and INN, which agree to 0.1 fF. The kick is the pin voltage less
+the source voltage behind 1 kohm, with a steady +5 mV input at code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Precharge
+     - Evaluation
+     - Kick after rise
+     - Kick after fall
+     - Across the pins
+   * - tt
+     - 118.9 fF
+     - 153.5 fF
+     - -19.7 mV
+     - +51.8 mV
+     - 1.15 mV
+   * - ss_cold
+     - 99.9 fF
+     - 134.4 fF
+     - -15.2 mV
+     - +32.8 mV
+     - 1.28 mV
+   * - ff_hot
+     - 120.0 fF
+     - 154.4 fF
+     - -23.9 mV
+     - +70.9 mV
+     - 1.04 mV
+
+Most of the capacitance is in the input switches, not in stage 1. Halving
+both switch PMOS (attempt 1 below) removes 50 fF in evaluation at tt, and
+setting the junction areas of every switch device to zero removes 18 fF
+(135.1 fF), while the pair's gate area is an estimated 50 fF a side.
+
+4.2 Attempts in the input switches
+----------------------------------
+
+Only el_switch could change, and switch_ron (at most 5 kohm) and the offset
+after calibration had to hold. Each attempt was an edit of ip/el_switch.spice
+(with CLK brought to it through ip/ember_latch.spice for the compensation),
+run with `signoff sim` of the named benches at `--samples 0` through a
+scratch configuration with the same cells, corners and benches, and then
+reverted. The following table gives the figures at tt unless a corner is
+named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - input_cap
+     - kick
+     - Other figures
+     - Kept
+   * - First cut, PMOS 24/0.35
+     - 153.5 fF
+     - 51.8 mV
+     - power 105.1 uW, unequal_sources shift 13.1 mV
+     - yes
+   * - 1. Series and shunt PMOS 12/0.35
+     - 103.3 fF
+     - 59.5 mV
+     - switch 2.08 kohm at ss_cold
+     - no
+   * - 2. Kick compensation: a sky130_fd_pr__cap_mim_m3_1 of 2 by 2 um
+       from each of INP_I and INN_I to a node that follows CLK, driven
+       by an inverter of 0.42/0.5
+     - 162.8 fF
+     - 20.3 mV (12.1 mV at ss_cold, 34.3 mV at ff_hot)
+     - power 120.0 uW, shift 6.0 mV, sleep 4.34 nA at ff_hot
+     - no
+   * - 3. As 2 with capacitors of 1.5 by 1.5 um
+     - 159.0 fF
+     - 25.2 mV (14.3 mV at ss_cold, 42.8 mV at ff_hot)
+     - power 115.2 uW, shift 6.2 mV
+     - no
+
+Attempt 1 halves the switch's channel and cuts the capacitance by a third,
+but less capacitance is left to absorb stage 1's charge, so the kick grows.
+It also brings back part of the resistance mismatch between the shunt and
+series paths that section 2.1 removed, so calibrate was not run on it. The
+compensation of attempts 2 and 3 injects a charge of the opposite sign at
+each clock edge. The driver's length sets how well that charge follows the
+D nodes. With 2 um capacitors, 0.35 and 0.5 um gave 22.0 and 20.3 mV, a
+0.15 um driver overshot (35 to 44 mV with 1 to 2 um capacitors), and 1 to
+2 um came too late (35 to 50 mV). Capacitors of 2.5 um gave no more (21.0 mV).
+The compensation halves the kick and the unequal-source shift, but charging
+the two capacitors and the slow driver every cycle takes 10 to 15 uW at the
+worst trim code, which leaves 0 to 4% of the power limit before the core's
+extracted wiring is added. None is kept. Kick reduction belongs in
+stage 1 (a smaller input pair, now that calibration removes its offset), and
+compensation is worth its power only there or with a power budget for it.
+
+5. Unequal source impedances
+============================
+
+The unequal_sources bench calibrates with INP through 1 kohm and INN through
+10 ohm, finds the trip point at the code found, sets the INN source back to
+1 kohm in the same transient and finds the trip point again. Calibration
+shorts both inputs to VCM through the shunt gates, so it never sees the
+sources, and stage 1's common-mode kick turns into a differential input
+wherever the two source impedances differ. The following table gives the
+figures of `signoff sim signoff/ember_latch.toml unequal_sources --corner
+CORNER --samples 0` on the schematic (code 0 at every corner), which the spec
+run of the fault check repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip, unequal sources
+     - Trip, matched sources
+     - Shift
+   * - tt
+     - 13.17 mV
+     - 0.11 mV
+     - 13.07 mV
+   * - ss_cold
+     - 10.11 mV
+     - 0.11 mV
+     - 10.00 mV
+   * - ff_hot
+     - 15.40 mV
+     - 0.09 mV
+     - 15.31 mV
+
+The shift follows the kick after the falling edge and is not removed by a
+recalibration. Stage 1 is not changed for it here.
+
+6. Power at the worst trim code
+===============================
+
+Codes +15 and -15 switch fifteen more units than code 0 each cycle. Each
+code moves the trip point by about 41 mV at tt, so a fixed 5 mV input would
+stop OUT from toggling. The power bench therefore finds the trip point of
+each code and alternates the decisions 5 mV either side of it. The overdrive
+matters. In a scratch copy of the bench with inputs of +-100 mV, code 0 took
+87.0 uW against 92.3 uW at +-5 mV, and codes +15 and -15 took 97.7 uW. In the
+spec run of the clean copy that `signoff run signoff/ember_latch.toml --only
+faults -j 3` makes (tt, schematic), the trip points are +41.18 and -41.16 mV,
+and the power is 105.13 uW at code +15 and 105.06 uW at code -15. The bench
+uses a 40 ps step. With 20 ps, `signoff sim` gave 105.09 and 105.12 uW in a
+third more CPU time.
+
+7. Corner crossings
+===================
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges, with `make crossings JOBS=3`, which runs `signoff run
+crossings/ember_latch_crossings.toml --only spec -j 3` on the schematic. The
+configuration is outside signoff/, so CI does not run it, and it includes no
+locked file, so only its rows run (verdict SIGNOFF PARTIAL, every row met).
+Its rows copy the specification's limits. Corners without res and cap use
+the nominal passives. The run took 461 s of wall time and 1326 s of CPU time
+on 3 cores. The following table gives every figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - switch
+     - noise
+     - delay
+     - trim_range
+     - sleep
+     - function
+   * - ss_hot_low
+     - ss, 1.62 V, 85 C
+     - 0.69 kohm
+     - 407 uV
+     - 1.21 ns
+     - 37.7 mV
+     - 1.49 nA
+     - 0
+   * - ff_cold_high
+     - ff, 1.98 V, -40 C
+     - 0.35 kohm
+     - 206 uV
+     - 0.65 ns
+     - 43.2 mV
+     - 1.01 nA
+     - 0
+   * - ff_hot_low
+     - ff, 1.62 V, 85 C
+     - 0.44 kohm
+     - 368 uV
+     - 0.91 ns
+     - 42.3 mV
+     - 3.82 nA
+     - 0
+   * - sf_cold_low
+     - sf, 1.62 V, -40 C
+     - 1.32 kohm
+     - 224 uV
+     - 1.02 ns
+     - 34.7 mV
+     - 0.82 nA
+     - 0
+   * - fs_cold_low
+     - fs, 1.62 V, -40 C
+     - 0.43 kohm
+     - 245 uV
+     - 0.94 ns
+     - 32.6 mV
+     - 1.05 nA
+     - 0
+   * - ss_rc_low
+     - ss, 1.8 V, 27 C, res and cap low
+     - 0.75 kohm
+     - 317 uV
+     - 1.01 ns
+     - 38.4 mV
+     - 1.24 nA
+     - 0
+   * - ff_rc_high
+     - ff, 1.8 V, 27 C, res and cap high
+     - 0.40 kohm
+     - 286 uV
+     - 0.77 ns
+     - 43.6 mV
+     - 1.17 nA
+     - 0
+   * - Limit
+     -
+     - 5 kohm
+     - 600 uV (stretch)
+     - 2.2 ns
+     - 25 mV
+     - 100 nA
+     - 0
+
+Every block meets its row at every crossing, so no case was added to the
+sign-off configuration. The function bench judged 16 decisions at each
+crossing, with READY at 22 clocks and code 0. The switch resistance at
+sf_cold_low (1.32 kohm) is above that of ss_cold (1.03 kohm), and the trim
+range at fs_cold_low (32.6 mV) is close to that of ss_cold (31.2 mV), so
+both crossings are the places to watch when the switches or the trim unit
+change.
+
+8. Planted circuit fault
+========================
+
+The fault trim_bit2_on_dn (tests/faults/trim_bit2_on_dn.patch) puts the gates
+of the four bit 2 units of the D+ trim bank on D- instead of D+, a copy slip
+from the D- bank. Code +15 then adds 11 units to D+ and 4 to D-. The row
+trim_range must fail. In `signoff run signoff/ember_latch.toml --only faults
+-j 3` on the schematic, the check passed (2456 s of wall time on 3 cores,
+most of it the spec run of the clean copy). The upward range fell to 17.2 mV at ss_cold, 22.7 mV
+at tt and 26.8 mV at ff_hot, while the downward range stayed at 29.2, 38.3 and
+45.1 mV, so the row failed at two corners. When el_core is simulated from its
+layout, the same patch must also move those four gates in layout/el_core.py.
+
+9. CPU time
 ===========
 
 The following table gives the CPU time of one run of each bench at tt on one
@@ -203,6 +464,37 @@ against 4.34 nA at ff_hot) in 15.6 s.
    * - switch
      - 1.5 s
      - 5 s
+
+The power bench now runs two bisections and two power windows in one
+transient, and three benches were added. Their CPU times below were taken
+the same way on a slower host, where the former power bench took 20.5 s
+against 10.6 s above, so they are about twice what the host of the table
+above would give. unequal_sources is over the 60 s aim on this host, because
+it holds a co-simulated calibration and two bisections of 13 steps in one
+transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time at tt, slower host
+     - Aim
+   * - power (codes +15 and -15)
+     - 49.7 s
+     - 60 s
+   * - input_cap
+     - 1.9 s
+     - 60 s
+   * - kick
+     - 9.3 s
+     - 60 s
+   * - unequal_sources
+     - 65.2 s
+     - 60 s
+
+At ss_cold and ff_hot, unequal_sources took 89.6 s and 88.7 s on the slower
+host. With input_cap and kick at three corners and power at tt alone, the
+changes add about 5 core-minutes to a CI run on that host.
 
 The whole CI run (.ci/run on a clean clone of commit c48be75, 8 cores, with
 an empty HOME and nothing else running) took 483 s of wall time and 62
