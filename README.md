@@ -67,15 +67,21 @@ fixed-seed mismatch samples at each corner.
 | Trim range, smaller sign | at least 25 mV | 31.2 mV | ss_cold |
 | Trim step, mean (reported) | none | 2.08 to 3.23 mV | ss_cold to ff_hot |
 | Delay, clock edge to OUT, 5 mV | at most 2.2 ns | 1.14 ns | ss_cold |
-| Active power, 200 MHz | at most 120 uW | 92.3 uW | tt |
+| Active power, 200 MHz, worst trim code | at most 120 uW | 105.1 uW | tt, code +15 |
 | Power-down current | at most 100 nA | 4.3 nA | ff_hot |
 | Input-referred noise, estimate from .noise (stretch) | below 600 uV | 341 uV | ff_hot |
 | Wrong decisions at 55% duty (project row) | 0 | 0 | every corner |
 | Input switch on-resistance (project row) | at most 5 kohm | 1.03 kohm | ss_cold |
 
+The power row moved from code 0 to codes +15 and -15, which draw the most.
+Its figure comes from the spec run of the clean copy that `signoff run
+signoff/ember_latch.toml --only faults -j 3` makes, on the schematic, and
+that run gave the other figures of the table again.
+
 The model row, the controller's bench, reset test and flow rows, the drawn
-core and the planted faults are not built yet. They are listed, with their
-reasons, in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN.
+core and three of the four planted faults are not built yet. They are listed,
+with their reasons, in signoff/pending, which CI prints, so the verdict is
+SIGNOFF OPEN.
 The design notes (doc/design_notes.rst) record the CPU time of each bench and
 of CI, and the review of the plan is in doc/design_review.rst.
 
