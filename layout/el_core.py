@@ -261,6 +261,16 @@ TRIM_DECODER = [
     ("bit3", ("trim_s", "trim_m3"), ("sign_n", "trim_m3"),  2.0,  1.0),
 ]
 
+# Bank devices from the gate tie outwards: width in units and length
+TRIM_BITS = [
+    ("half", 1, TRIM_HALF_L),
+    ("bit0", 1, TRIM_UNIT_L),
+    ("bit1", 2, TRIM_UNIT_L),
+    ("bit2", 4, TRIM_UNIT_L),
+    ("bit3", 8, TRIM_UNIT_L),
+]
+TRIM_GAP = 0.6     # diffusion gap, holds the next device's gate contact
+
 # Control buses under the decoder, top to bottom
 TRIM_BUSES = ["trim_s", "sign_n", "cal", "trim_m3", "trim_m2", "trim_m1", "trim_m0"]
 
@@ -276,10 +286,7 @@ STAGE1_Y = {
     "pair":          3.1,      # input pair diffusion
     "precharge":     8.775,    # precharge diffusion
     "ntap":          10.225,   # top well tap
-    "bit0":          1.1,      # unit rows, bit0 with the half unit
-    "bit1":          3.1,
-    "bit2":          5.1,
-    "bit3":          7.1,
+    "jog":           1.5,      # bit0 control jog under the pair
     "pulldown_top":  -1.5,     # decoder pull-downs hang from here
     "pullup":        -5.35,    # decoder pull-ups stand on here
     "decoder_ntap":  -6.06,
@@ -342,7 +349,11 @@ def stage1_preamp(cell):
         for x in strips:
             strap(cell, "m1", x, dummy["S"][1], x, bar)
         strap(cell, "m1", gate_x, bar, max(strips, key=lambda x: abs(x - gate_x)), bar)
-        strap(cell, "m1", gate_x, gate_y, gate_x, rail)
+        strap(cell, "m1", gate_x, gate_y, gate_x, bar)
+        drop_x = gate_x - 0.23 if gate_x > 0 else gate_x + 0.23
+        stack(cell, drop_x, bar, "m1", "m2")
+        stack(cell, drop_x, rail, "m1", "m2")
+        strap(cell, "m2", drop_x, bar, drop_x, rail)
 
     # Common source to the tail
     strap(cell, "m1", a1["sources"][0], bar, a2["sources"][-1], bar)
@@ -456,70 +467,64 @@ def stage1_trim_side(cell, side, trunk_y, tie):
     """Capacitor bank and decoder of one side: D+ (side -1) or D- (side +1)."""
     drops = []
     gate_side = "right" if side < 0 else "left"
-    tie_x = side * tie
-    inner = side * (tie + 0.25)        # mos() puts the gate contact 0.25 um past the diffusion
 
-    # Capacitor bank: every bit is drawn as fingers of the same unit
-    # (TRIM_UNIT_W x TRIM_UNIT_L), one row per bit, right-aligned against the gate tie;
-    # the D- bank is the mirror image of the D+ bank.
-    def row(fingers, l, edge, y):
-        length = fingers * l + (fingers + 1) * SD_LENGTH
+    # Capacitor bank: each bit is one finger at the unit length whose width is
+    # its weight in units (TRIM_UNIT_W), so the bits scale 1:2:4:8 in gate
+    # area. The devices hang from the trunk with their tops aligned, so the
+    # trunk runs straight through every gate contact. The D- bank is the
+    # mirror image of the D+ bank, hung from its own trunk 0.5 um lower.
+    top = trunk_y - POLY_CONTACT["n"]
+    edge = side * (tie + 0.25)      # mos() puts the gate contact 0.25 um past the diffusion
+    bank = {}
+    for name, units, l in TRIM_BITS:
+        w = units * TRIM_UNIT_W
+        length = l + 2 * SD_LENGTH
         x = edge - length if side < 0 else edge
-        return mos(cell, "n", TRIM_UNIT_W, l, fingers, snap(x), y, gate_side)
+        bank[name] = mos(cell, "n", w, l, 1, snap(x), snap(top - w), gate_side)
+        edge += side * (length + TRIM_GAP)
+    strap(cell, "m1", side * tie, trunk_y, bank["bit3"]["G"][0], trunk_y, width=0.14)
 
-    rows = {}
-    for name, fingers in (("bit3", 8), ("bit2", 4), ("bit1", 2), ("bit0", 1)):
-        rows[name] = row(fingers, TRIM_UNIT_L, inner, STAGE1_Y[name])
-    outer = rows["bit0"]["box"][0] if side < 0 else rows["bit0"]["box"][2]
-    rows["half"] = row(1, TRIM_HALF_L, outer + side * 0.6, STAGE1_Y["bit0"])
-
-    # Strips of a unit row tie above the row, the single-finger ones below it
-    for name, device in rows.items():
+    # Source and drain of each device tied below it
+    landings = {}
+    for name, device in bank.items():
         strips = sorted(device["sources"] + device["drains"])
-        mid = device["box"][1] + TRIM_UNIT_W / 2
-        y = device["box"][1] - 0.4 if name in ("bit0", "half") else device["box"][3] + 0.74
+        y = device["box"][1] - 0.4
         for x in strips:
-            strap(cell, "m1", x, mid, x, y)
-        strap(cell, "m1", strips[0], y, strips[-1], y, width=0.3 if y < mid else 0.23)
-    edges = rows["half"]["box"][0::2] + rows["bit0"]["box"][0::2]
-    rect(cell, "nsdm", min(edges), STAGE1_Y["bit0"] - IMPLANT, max(edges), STAGE1_Y["bit0"] + TRIM_UNIT_W + IMPLANT)
+            strap(cell, "m1", x, device["S"][1], x, y)
+        strap(cell, "m1", strips[0], y, strips[-1], y, width=0.3)
+        landings[name] = (snap(sum(strips) / 2), y)
+    boxes = [device["box"] for device in bank.values()]
+    rect(cell, "nsdm", min(box[0] for box in boxes) - IMPLANT, min(box[1] for box in boxes) - IMPLANT,
+         max(box[2] for box in boxes) + IMPLANT, top + IMPLANT)
 
-    # Gate tie (dp or dn)
-    strap(cell, "m1", tie_x, rows["bit0"]["G"][1], tie_x, trunk_y)
-    strap(cell, "m1", rows["half"]["G"][0], rows["half"]["G"][1], tie_x, rows["half"]["G"][1])
-
-    # Decoder gates under the bank, outputs up to their rows. The D- decoder
-    # is the mirror image of the D+ decoder, so the control nodes of the two
-    # banks are alike. The two inner gates sit under the pair, so their
-    # outputs jog outwards on metal 1 at two heights to pass each other.
-    jog_high, jog_low = STAGE1_Y["pulldown_top"] + 1.25, STAGE1_Y["pulldown_top"] + 0.75
-
-    # The half unit's output lands 0.225 um outside its row, clear of the
-    # vss riser of the bit1 gate below it.
-    bit0_strips = sorted(rows["bit0"]["sources"] + rows["bit0"]["drains"])
-    half_outer = stage1_outward(rows["half"], side)[-1]
-    landings = {
-        "bit0": (snap(sum(bit0_strips) / 2), rows["bit0"]["box"][1] - 0.4, jog_high),
-        "half": (half_outer + side * 0.225, rows["half"]["box"][1] - 0.4, jog_low),
-    }
+    # Decoder gates under the bank, outputs up to their devices. The D-
+    # decoder is the mirror image of the D+ decoder, so the control nodes of
+    # the two banks are alike. The bit0 output passes the half unit's riser
+    # on metal 1 under the pair; the half unit's output turns in on metal 2
+    # above the bit1 riser.
     for index, (name, plus, minus, pullup_w, pulldown_w) in enumerate(TRIM_DECODER):
         a, b = plus if side < 0 else minus
         gate = stage1_nand(cell, side * (3.0 + 2.75 * index), side, pullup_w, pulldown_w)
         drops += [(gate["a"], a), (gate["b"], b)]
         x, y = gate["out"]
-        if name in landings:
-            land_x, land_y, jog = landings[name]
+        land_x, land_y = landings[name]
+        if abs(x - land_x) < 0.5:
+            land_x = x
+        if name == "bit0":
+            jog = STAGE1_Y["jog"]
             strap(cell, "m2", x, y, x, jog)
             stack(cell, x, jog, "m1", "m2", vertical=False)
-            strap(cell, "m1", x, jog, land_x, jog)
+            strap(cell, "m1", x, jog, land_x, jog, width=0.14)
             stack(cell, land_x, jog, "m1", "m2", vertical=False)
-            strap(cell, "m2", land_x, jog, land_x, land_y)
+            strap(cell, "m2", land_x, jog, land_x, land_y, width=0.14)
+        elif name == "half":
+            strap(cell, "m2", x, y, x, land_y, width=0.14)
+            strap(cell, "m2", x, land_y, land_x, land_y, width=0.14)
         else:
-            device = rows[name]
-            land_y = device["box"][1] - 0.4
-            strap(cell, "m1", x, land_y, stage1_outward(device, side)[-1], land_y, width=0.3)
-            strap(cell, "m2", x, y, x, land_y)
-            land_x = x
+            strap(cell, "m2", x, y, x, land_y, width=0.14)
+            if land_x != x:
+                stack(cell, x, land_y, "m1", "m2", vertical=False)
+                strap(cell, "m1", x, land_y, land_x, land_y)
         stack(cell, land_x, land_y, "m1", "m2", vertical=False)
     return drops
 
@@ -560,7 +565,7 @@ def draw_stage1():
 
     # Trim bank, decoders and sign inverter
     drops = stage1_trim_side(cell, -1, preamp["dp_y"], preamp["tie"])
-    drops += stage1_trim_side(cell, +1, preamp["dp_y"], preamp["tie"])
+    drops += stage1_trim_side(cell, +1, preamp["dn_y"], preamp["tie"])
     drops += stage1_sign(cell)
 
     # Control buses and their drops
