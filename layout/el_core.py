@@ -284,8 +284,8 @@ STAGE1_BOTTOM_PORTS = {
 STAGE1_Y = {
     "tail":          0.9,      # tail diffusion
     "pair":          3.1,      # input pair diffusion
-    "precharge":     8.775,    # precharge diffusion
-    "ntap":          10.225,   # top well tap
+    "precharge":     9.2,      # precharge diffusion
+    "ntap":          10.65,    # top well tap
     "jog":           1.5,      # bit0 control jog under the pair
     "pulldown_top":  -1.5,     # decoder pull-downs hang from here
     "pullup":        -5.35,    # decoder pull-ups stand on here
@@ -365,8 +365,8 @@ def stage1_preamp(cell):
     inn_y, inp_y = gate_y + 0.5, gate_y + 1.0
     for device, y in ((b1, inn_y), (b2, inn_y), (a1, inp_y), (a2, inp_y)):
         strap(cell, "m1", device["G"][0], gate_y, device["G"][0], y)
-    strap(cell, "m1", b1["G"][0], inn_y, b2["G"][0], inn_y)
-    strap(cell, "m1", a1["G"][0], inp_y, a2["G"][0], inp_y)
+    strap(cell, "m1", b1["G"][0], inn_y, b2["G"][0], inn_y, width=0.14)
+    strap(cell, "m1", a1["G"][0], inp_y, a2["G"][0], inp_y, width=0.14)
     inp_drop = (STAGE1_BOTTOM_PORTS["inp_i"], inp_y)
     inn_drop = (STAGE1_BOTTOM_PORTS["inn_i"], inn_y)
     for x, y in (inp_drop, inn_drop):
@@ -375,10 +375,12 @@ def stage1_preamp(cell):
 
     # D+ and D- trunks. The D- trunk reaches as far left as the D+ trunk
     # reaches right, so the two trunks are mirror images of each other.
-    dn_y, dp_y = gate_y + 1.5, gate_y + 2.0
+    # The trunks stand 0.8 um above the inp_i line and apart, because a
+    # 0.5 um pitch over their 8 um run cost each trunk about 0.8 fF.
+    dn_y, dp_y = gate_y + 1.8, gate_y + 2.6
     tie = 7.2
-    strap(cell, "m1", -tie, dp_y, a2["D"][0], dp_y)
-    strap(cell, "m1", a1["D"][0], dn_y, tie, dn_y)
+    strap(cell, "m1", -tie, dp_y, a2["D"][0], dp_y, width=0.14)
+    strap(cell, "m1", a1["D"][0], dn_y, tie, dn_y, width=0.14)
     for device, y in ((a1, dp_y), (a2, dp_y), (b1, dn_y), (b2, dn_y)):
         x, mid = device["D"]
         stack(cell, x, mid, "m1", "m2")
@@ -402,6 +404,7 @@ def stage1_preamp(cell):
     for x in (dp_x, dn_x):
         stack(cell, x, left["S"][1], "m1", "m2")
     stack(cell, dp_x, dp_y, "m1", "m2")
+    strap(cell, "m1", dp_x, dp_y, dp_x, left["S"][1], width=0.26)
     strap(cell, "m2", dp_x, dp_y, dp_x, top_rail)
     strap(cell, "m2", dn_x, dn_y, dn_x, top_rail)
 
