@@ -32,9 +32,11 @@ xdn1   clk_i clkn   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=
 xdn2   clk_i enb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds clk_i low in power-down
 
 * Stage 2 tail driver
-* clkb_i follows clk_i rather than the gate, so the stage 2 tail opens after
-* stage 1 starts to fall, which cuts the tail's crowbar current by about a quarter.
+* clkb_i follows clk_i rather than the gate, and its falling edge is slowed
+* by a long pull-down, so the stage 2 tail opens only as D+ and D- start to
+* fall. Until then the reset devices hold LP and LN low against the tail, and
+* that crowbar current was the largest part of stage 2's power.
 xbp    clkb_i clk_i vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tail off at precharge
-xbn    clkb_i clk_i vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ tail gate and wire, 5 fF
+xbn    clkb_i clk_i vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ tail opens 0.28 ns after CLK at ff_hot, D at half 0.72 ns
 
 .ends el_clkgate
