@@ -405,15 +405,15 @@ def stage1_preamp(cell):
         stack(cell, x, left["S"][1], "m1", "m2")
     stack(cell, dp_x, dp_y, "m1", "m2")
     strap(cell, "m1", dp_x, dp_y, dp_x, left["S"][1], width=0.26)
-    strap(cell, "m2", dp_x, dp_y, dp_x, top_rail)
-    strap(cell, "m2", dn_x, dn_y, dn_x, top_rail)
+    strap(cell, "m2", dp_x, dp_y, dp_x, top_rail, width=0.14)
+    strap(cell, "m2", dn_x, dn_y, dn_x, top_rail, width=0.14)
 
     # clk_i from the top edge to the precharge gates and the tail
     stack(cell, 0, clock_y, "m1", "m2")
     clock_tail = tail["G"]
     stack(cell, 0, clock_tail[1], "m1", "m2")
-    strap(cell, "m1", 0, clock_tail[1], clock_tail[0], clock_tail[1])
-    strap(cell, "m2", 0, clock_tail[1], 0, top_rail)
+    strap(cell, "m1", 0, clock_tail[1], clock_tail[0], clock_tail[1], width=0.14)
+    strap(cell, "m2", 0, clock_tail[1], 0, top_rail, width=0.14)
 
     return {"dp": (dp_x, top_rail), "dn": (dn_x, top_rail), "clk_i": (0, top_rail),
             "dp_y": dp_y, "dn_y": dn_y, "tie": tie}
