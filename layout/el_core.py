@@ -373,14 +373,15 @@ def stage1_preamp(cell):
         stack(cell, x, y, "m1", "m2")
         strap(cell, "m2", x, y, x, STAGE1_Y["port"])
 
-    # D+ and D- trunks. The D- trunk reaches as far left as the D+ trunk
-    # reaches right, so the two trunks are mirror images of each other.
-    # The trunks stand 0.8 um above the inp_i line and apart, because a
-    # 0.5 um pitch over their 8 um run cost each trunk about 0.8 fF.
+    # D+ and D- trunks. The D- trunk stops at the B1 drain rather than
+    # mirror the D+ trunk out to A1, because D- already carries the longer
+    # precharge column and the stub only added to it and to its coupling
+    # with D+. The trunks stand 0.8 um above the inp_i line and apart,
+    # because a 0.5 um pitch over their 8 um run cost each trunk about 0.8 fF.
     dn_y, dp_y = gate_y + 1.8, gate_y + 2.6
     tie = 7.2
     strap(cell, "m1", -tie, dp_y, a2["D"][0], dp_y, width=0.14)
-    strap(cell, "m1", a1["D"][0], dn_y, tie, dn_y, width=0.14)
+    strap(cell, "m1", b1["D"][0], dn_y, tie, dn_y, width=0.14)
     for device, y in ((a1, dp_y), (a2, dp_y), (b1, dn_y), (b2, dn_y)):
         x, mid = device["D"]
         stack(cell, x, mid, "m1", "m2")
