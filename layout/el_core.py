@@ -383,10 +383,12 @@ def stage1_preamp(cell):
     strap(cell, "m1", -tie, dp_y, a2["D"][0], dp_y, width=0.14)
     strap(cell, "m1", b1["D"][0], dn_y, tie, dn_y, width=0.14)
     for device, y in ((a1, dp_y), (a2, dp_y), (b1, dn_y), (b2, dn_y)):
-        x, mid = device["D"]
-        stack(cell, x, mid, "m1", "m2")
+        # Risers leave from the top contact row, not the middle of the strip
+        x = device["D"][0]
+        start = device["box"][3] - 0.24
+        stack(cell, x, start, "m1", "m2")
         stack(cell, x, y, "m1", "m2")
-        strap(cell, "m2", x, mid, x, y)
+        strap(cell, "m2", x, start, x, y, width=0.14)
 
     # Precharge pair: mirror images about x = 0 in one well, with the clk_i
     # contact shared on the centre line so both gates see the same clock.
