@@ -849,7 +849,9 @@ def draw_clock_gate(cell):
     driver = x + 1.45
 
     # clkb_i inverter
-    xbn = mos(cell, "n", 0.84, 0.15, 1, x, n_y, "right")
+    # The long pull-down grows to the left, so its drain strip and gate
+    # contact stay under those of the PMOS.
+    xbn = mos(cell, "n", 0.42, 1.0, 1, x - 0.85, n_y, "right")
     xbp = mos(cell, "p", 1.0, 0.15, 1, x, p_y, "right")
 
     # Driver, the PMOS pair in series on one diffusion
