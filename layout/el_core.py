@@ -1055,11 +1055,18 @@ def draw_core():
     bottom, top = lower.bottom - 1.0, upper.top + shift + 1.0
     strap(core, "m3", left, bottom, left, top, width=1.0)
     strap(core, "m3", right, bottom, right, top, width=1.0)
+    # A strap that would pass over the dp, dn or clk_i pads or their risers
+    # first turns 1.2 um into its own block, so no supply metal runs over them.
+    signal = [point for name in ("dp", "dn", "clk_i") for point in below[name] + above[name]]
     for name, trunk in (("vss", left), ("vdd", right)):
         for x, y in below[name] + above[name]:
             stack(core, x, y, "m2", "m4")
-            strap(core, "m4", x, y, trunk, y)
-            stack(core, trunk, y, "m3", "m4")
+            run_y = y
+            if any(abs(py - y) < 1.0 and min(x, trunk) < px < max(x, trunk) for px, py in signal):
+                run_y = snap(y - 1.2 if y < shift else y + 1.2)
+                strap(core, "m4", x, y, x, run_y)
+            strap(core, "m4", x, run_y, trunk, run_y)
+            stack(core, trunk, run_y, "m3", "m4")
     label(core, "m3", left, bottom + 1.0, "vss", width=1.0, height=1.0)
     label(core, "m3", right, bottom + 1.0, "vdd", width=1.0, height=1.0)
 
