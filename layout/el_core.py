@@ -645,7 +645,6 @@ CLK_Y           = GATE_N_Y + 1.75
 CLKN_Y          = CLK_Y + 0.5
 EN_Y            = CLK_Y + 1.0
 ENB_Y           = CLK_Y + 1.5
-CLKI_Y          = CLK_Y + 2.0
 
 
 def via(cell, x, y):
@@ -903,8 +902,7 @@ def draw_clock_gate(cell):
     tracks = ((CLK_Y, (xcn["G"], xfn2["G"])),
               (CLKN_Y, (xdn1["G"], xcn["D"], xln2["G"], xfp2["G"])),
               (EN_Y, (xln2["D"], xfn2["D"], xkn["G"])),
-              (ENB_Y, (xdn2["G"], xfn1["G"], xkn["S"])),
-              (CLKI_Y, (xbn["G"], xdn2["D"], xdn1["D"])))
+              (ENB_Y, (xdn2["G"], xfn1["G"], xkn["S"])))
     for y, points in tracks:
         for x, low in points:
             path(cell, "m1", (x, low), (x, y), width=WIRE)
@@ -919,11 +917,14 @@ def draw_clock_gate(cell):
     path(cell, "m1", xlp1["G"], (xlp1["G"][0], pd_y), width=WIRE)
     via(cell, xlp1["G"][0], pd_y)
 
-    # clk_i down to its pad from the clkb_i inverter gate, clkb_i out over
-    # the stage 2 PMOS
+    # clk_i down to its pad from the clkb_i inverter gate and along the
+    # bottom edge to the driver drains, clkb_i out over the stage 2 PMOS
     clk_i = (xbn["G"][0], PORT_Y)
     path(cell, "m1", xbn["G"], clk_i, width=WIRE)
-    via(cell, *clk_i)
+    for x, y in (clk_i, xdn2["D"], xdn1["D"]):
+        path(cell, "m1", (x, y), (x, PORT_Y), width=WIRE)
+        via(cell, x, PORT_Y)
+    path(cell, "m2", clk_i, (xdn1["D"][0], PORT_Y), width=WIRE)
     clkb_i = (xbp["D"][0], CLKB_Y)
     via(cell, *clkb_i)
     return {"clk": xcp["G"], "pd": (xlp1["G"][0], pd_y), "clk_i": clk_i,
