@@ -640,11 +640,13 @@ OUTB_Y          = STAGE3_P_Y + 1.25
 OUT_Y           = STAGE3_P_Y + 1.75
 SETB_Y          = STAGE3_P_Y + 2.25
 
-# Clock gate channel tracks, from the bottom
+# Clock gate channel tracks, from the bottom. clkn runs between the two
+# enable tracks, which hold still while the comparator clocks, rather than
+# beside clk.
 CLK_Y           = GATE_N_Y + 1.75
-CLKN_Y          = CLK_Y + 0.5
-EN_Y            = CLK_Y + 1.0
-ENB_Y           = CLK_Y + 1.5
+ENB_Y           = CLK_Y + 0.65
+CLKN_Y          = CLK_Y + 1.3
+EN_Y            = CLK_Y + 1.95
 
 
 def via(cell, x, y):
