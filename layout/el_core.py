@@ -895,7 +895,7 @@ def draw_clock_gate(cell):
     for lower, upper in ((xcn["G"], xcp["G"]), (xcn["D"], xcp["D"]),
                          (xln1["G"], xlp1["G"]), (xln2["D"], xlp2["D"]),
                          (xdn2["G"], xdp1["G"]), (xdn1["G"], xdp2["G"]), (xdn1["D"], xdp2["D"]),
-                         (xbn["G"], xbp["G"]), (xbn["D"], xbp["D"]),
+                         (xbn["G"], xbp["G"]),
                          (xfn1["G"], xfp1["G"]), (xfn2["D"], xfp2["D"]),
                          (xkn["G"], xkp["G"]), (xkn["S"], xkp["S"])):
         path(cell, "m1", lower, upper, width=WIRE)
@@ -929,6 +929,12 @@ def draw_clock_gate(cell):
     path(cell, "m2", clk_i, (xdn1["D"][0], PORT_Y), width=WIRE)
     clkb_i = (xbp["D"][0], CLKB_Y)
     via(cell, *clkb_i)
+
+    # The pull-down drain joins clkb_i on metal 2, to keep it off the clk_i
+    # column beside it. The via sits high on the strip to clear the clk_i pad.
+    drain = (xbn["D"][0], xbn["D"][1] + 0.19)
+    via(cell, *drain)
+    path(cell, "m2", drain, clkb_i, width=WIRE)
     return {"clk": xcp["G"], "pd": (xlp1["G"][0], pd_y), "clk_i": clk_i,
             "clkb_i": clkb_i, "vdd": xbp["S"][0], "end": end}
 
