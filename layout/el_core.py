@@ -643,12 +643,13 @@ OUTB_Y          = STAGE3_P_Y + 1.25
 OUT_Y           = STAGE3_P_Y + 1.75
 SETB_Y          = STAGE3_P_Y + 2.25
 
-# Clock gate channel tracks, from the bottom
+# Clock gate channel tracks, from the bottom. clkn runs between the two
+# enable tracks, which hold still while the comparator clocks, rather than
+# beside clk.
 CLK_Y           = GATE_N_Y + 1.75
-CLKN_Y          = CLK_Y + 0.5
-EN_Y            = CLK_Y + 1.0
-ENB_Y           = CLK_Y + 1.5
-CLKI_Y          = CLK_Y + 2.0
+ENB_Y           = CLK_Y + 0.65
+CLKN_Y          = CLK_Y + 1.3
+EN_Y            = CLK_Y + 1.95
 
 
 def via(cell, x, y):
@@ -852,7 +853,9 @@ def draw_clock_gate(cell):
     driver = x + 1.45
 
     # clkb_i inverter
-    xbn = mos(cell, "n", 0.84, 0.15, 1, x, n_y, "right")
+    # The long pull-down grows to the left, so its drain strip and gate
+    # contact stay under those of the PMOS.
+    xbn = mos(cell, "n", 0.42, 1.0, 1, x - 0.85, n_y, "right")
     xbp = mos(cell, "p", 1.0, 0.15, 1, x, p_y, "right")
 
     # Driver, the PMOS pair in series on one diffusion
@@ -895,7 +898,7 @@ def draw_clock_gate(cell):
     for lower, upper in ((xcn["G"], xcp["G"]), (xcn["D"], xcp["D"]),
                          (xln1["G"], xlp1["G"]), (xln2["D"], xlp2["D"]),
                          (xdn2["G"], xdp1["G"]), (xdn1["G"], xdp2["G"]), (xdn1["D"], xdp2["D"]),
-                         (xbn["G"], xbp["G"]), (xbn["D"], xbp["D"]),
+                         (xbn["G"], xbp["G"]),
                          (xfn1["G"], xfp1["G"]), (xfn2["D"], xfp2["D"]),
                          (xkn["G"], xkp["G"]), (xkn["S"], xkp["S"])):
         path(cell, "m1", lower, upper, width=WIRE)
@@ -904,8 +907,7 @@ def draw_clock_gate(cell):
     tracks = ((CLK_Y, (xcn["G"], xfn2["G"])),
               (CLKN_Y, (xdn1["G"], xcn["D"], xln2["G"], xfp2["G"])),
               (EN_Y, (xln2["D"], xfn2["D"], xkn["G"])),
-              (ENB_Y, (xdn2["G"], xfn1["G"], xkn["S"])),
-              (CLKI_Y, (xbn["G"], xdn2["D"], xdn1["D"])))
+              (ENB_Y, (xdn2["G"], xfn1["G"], xkn["S"])))
     for y, points in tracks:
         for x, low in points:
             path(cell, "m1", (x, low), (x, y), width=WIRE)
@@ -920,13 +922,22 @@ def draw_clock_gate(cell):
     path(cell, "m1", xlp1["G"], (xlp1["G"][0], pd_y), width=WIRE)
     via(cell, xlp1["G"][0], pd_y)
 
-    # clk_i down to its pad from the clkb_i inverter gate, clkb_i out over
-    # the stage 2 PMOS
+    # clk_i down to its pad from the clkb_i inverter gate and along the
+    # bottom edge to the driver drains, clkb_i out over the stage 2 PMOS
     clk_i = (xbn["G"][0], PORT_Y)
     path(cell, "m1", xbn["G"], clk_i, width=WIRE)
-    via(cell, *clk_i)
+    for x, y in (clk_i, xdn2["D"], xdn1["D"]):
+        path(cell, "m1", (x, y), (x, PORT_Y), width=WIRE)
+        via(cell, x, PORT_Y)
+    path(cell, "m2", clk_i, (xdn1["D"][0], PORT_Y), width=WIRE)
     clkb_i = (xbp["D"][0], CLKB_Y)
     via(cell, *clkb_i)
+
+    # The pull-down drain joins clkb_i on metal 2, to keep it off the clk_i
+    # column beside it. The via sits high on the strip to clear the clk_i pad.
+    drain = (xbn["D"][0], xbn["D"][1] + 0.19)
+    via(cell, *drain)
+    path(cell, "m2", drain, clkb_i, width=WIRE)
     return {"clk": xcp["G"], "pd": (xlp1["G"][0], pd_y), "clk_i": clk_i,
             "clkb_i": clkb_i, "vdd": xbp["S"][0], "end": end}
 
@@ -1056,11 +1067,18 @@ def draw_core():
     bottom, top = lower.bottom - 1.0, upper.top + shift + 1.0
     strap(core, "m3", left, bottom, left, top, width=1.0)
     strap(core, "m3", right, bottom, right, top, width=1.0)
+    # A strap that would pass over the dp, dn or clk_i pads or their risers
+    # first turns 1.2 um into its own block, so no supply metal runs over them.
+    signal = [point for name in ("dp", "dn", "clk_i") for point in below[name] + above[name]]
     for name, trunk in (("vss", left), ("vdd", right)):
         for x, y in below[name] + above[name]:
             stack(core, x, y, "m2", "m4")
-            strap(core, "m4", x, y, trunk, y)
-            stack(core, trunk, y, "m3", "m4")
+            run_y = y
+            if any(abs(py - y) < 1.0 and min(x, trunk) < px < max(x, trunk) for px, py in signal):
+                run_y = snap(y - 1.2 if y < shift else y + 1.2)
+                strap(core, "m4", x, y, x, run_y)
+            strap(core, "m4", x, run_y, trunk, run_y)
+            stack(core, trunk, run_y, "m3", "m4")
     label(core, "m3", left, bottom + 1.0, "vss", width=1.0, height=1.0)
     label(core, "m3", right, bottom + 1.0, "vdd", width=1.0, height=1.0)
 
