@@ -15,7 +15,7 @@ xnp    lp    ln     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=
 xnn    ln    lp     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ metastable level near 0.8 V
 
 * Reset devices
-xrp    lp    dn     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ D node load limit
-xrn    ln    dp     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ D node load limit
+xrp    lp    dn     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ crowbar against the tail, 6 uW at tt
+xrn    ln    dp     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ crowbar against the tail, 6 uW at tt
 
 .ends el_latch

@@ -611,6 +611,7 @@ def draw_stage1():
 
 # Placement (um)
 STAGE2_GAP      = 1.3     # centre line to the inner diffusion of each stage 2 half
+STAGE2_RESET_W  = 0.42    # reset devices, as in ip/el_latch.spice
 STAGE2_N_Y      = 0.8
 STAGE2_P_Y      = 3.8
 STAGE2_LP_Y     = 2.55    # cross-coupling tracks
@@ -710,8 +711,8 @@ def draw_stage2(cell):
 
     # Reset and latch NMOS, sharing the latch node strip
     xnn = mos(cell, "n", 1.0, 0.15, 1, outer, STAGE2_N_Y, "left")
-    xrn = mos(cell, "n", 1.0, 0.15, 1, outer + step, STAGE2_N_Y, "right")
-    xrp = mos(cell, "n", 1.0, 0.15, 1, STAGE2_GAP, STAGE2_N_Y, "left")
+    xrn = mos(cell, "n", STAGE2_RESET_W, 0.15, 1, outer + step, STAGE2_N_Y, "right")
+    xrp = mos(cell, "n", STAGE2_RESET_W, 0.15, 1, STAGE2_GAP, STAGE2_N_Y, "left")
     xnp = mos(cell, "n", 1.0, 0.15, 1, STAGE2_GAP + step, STAGE2_N_Y, "right")
 
     # Latch PMOS and split tail
