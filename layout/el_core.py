@@ -612,6 +612,7 @@ def draw_stage1():
 # Placement (um)
 STAGE2_GAP      = 1.3     # centre line to the inner diffusion of each stage 2 half
 STAGE2_RESET_W  = 0.42    # reset devices, as in ip/el_latch.spice
+STAGE2_N_SPACE  = 0.27    # reset to latch NMOS diffusion
 STAGE2_N_Y      = 0.8
 STAGE2_P_Y      = 3.8
 STAGE2_LP_Y     = 2.55    # cross-coupling tracks
@@ -706,14 +707,23 @@ def strip(device, index):
 
 def draw_stage2(cell):
     length = 0.15 + 2 * SD_LENGTH
-    step = 0.15 + SD_LENGTH
-    outer = -STAGE2_GAP - length - step
+    outer = -STAGE2_GAP - 2 * length - STAGE2_N_SPACE
 
-    # Reset and latch NMOS, sharing the latch node strip
+    # Reset and latch NMOS
+    # The reset devices stand on their own diffusion, because on a strip
+    # shared with the 1 um latch NMOS the two devices' contacts collide.
+    # Metal 1 joins the latch node strips.
     xnn = mos(cell, "n", 1.0, 0.15, 1, outer, STAGE2_N_Y, "left")
-    xrn = mos(cell, "n", STAGE2_RESET_W, 0.15, 1, outer + step, STAGE2_N_Y, "right")
+    xrn = mos(cell, "n", STAGE2_RESET_W, 0.15, 1, -STAGE2_GAP - length, STAGE2_N_Y, "right")
     xrp = mos(cell, "n", STAGE2_RESET_W, 0.15, 1, STAGE2_GAP, STAGE2_N_Y, "left")
-    xnp = mos(cell, "n", 1.0, 0.15, 1, STAGE2_GAP + step, STAGE2_N_Y, "right")
+    xnp = mos(cell, "n", 1.0, 0.15, 1, -outer - length, STAGE2_N_Y, "right")
+    path(cell, "m1", xnn["D"], (xrn["S"][0], xnn["D"][1]))
+    path(cell, "m1", xrp["D"], (xnp["S"][0], xrp["D"][1]))
+
+    # Implant across the diffusion gaps, which are narrower than nsdm spacing
+    low, high = STAGE2_N_Y - IMPLANT, STAGE2_N_Y + STAGE2_RESET_W + IMPLANT
+    rect(cell, "nsdm", xnn["box"][2], low, xrn["box"][0], high)
+    rect(cell, "nsdm", xrp["box"][2], low, xnp["box"][0], high)
 
     # Latch PMOS and split tail
     # mos() contacts the gate only beyond a diffusion end, so the tail is two
@@ -743,12 +753,12 @@ def draw_stage2(cell):
          (tail_right["D"][0], link_y), (tail_right["D"][0], STAGE2_P_Y + 0.1))
 
     # Latch nodes and cross-coupled gates
-    path(cell, "m1", xnn["D"], xpn["S"])
+    path(cell, "m1", xrn["S"], xpn["S"])
     path(cell, "m1", xrp["D"], xpp["D"])
     path(cell, "m1", xpn["G"], (xpn["G"][0], xnn["G"][1]), xnn["G"], width=WIRE)
     path(cell, "m1", xpp["G"], (xpp["G"][0], xnp["G"][1]), xnp["G"], width=WIRE)
     lp_left, lp_right = (xpn["G"][0], STAGE2_LP_Y), (xrp["D"][0], STAGE2_LP_Y)
-    ln_left, ln_right = (xnn["D"][0], STAGE2_LN_Y), (xpp["G"][0], STAGE2_LN_Y)
+    ln_left, ln_right = (xrn["S"][0], STAGE2_LN_Y), (xpp["G"][0], STAGE2_LN_Y)
     for point in (lp_left, lp_right, ln_left, ln_right):
         via(cell, *point)
     path(cell, "m2", lp_left, lp_right, width=WIRE)
@@ -757,7 +767,7 @@ def draw_stage2(cell):
     # Stage 3 feeds, two of each latch node. The source feeds leave from the
     # top of the gate columns to keep them short beside the gate feeds.
     lp_inner = (xrp["D"][0], STAGE2_RISE_Y)
-    ln_inner = (xnn["D"][0], STAGE2_RISE_Y)
+    ln_inner = (xrn["S"][0], STAGE2_RISE_Y)
     via(cell, *lp_inner)
     via(cell, *ln_inner)
     via(cell, *xpn["G"])
