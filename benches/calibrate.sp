@@ -29,14 +29,15 @@ let code_before = 0
 let code_after = 0
 let ready_after = 0
 let t_search = 160e-9
-stop when time = 125e-9
-stop when time = $&t_search
+stop when time > 125e-9
 tran 20p 290.5n
 
 * Code before power-down
 let half = v(vdda)[0] / 2
 .include read_code.inc
 let code_before = code
+delete all
+stop when time > $&t_search
 resume
 
 * Code after the wake
@@ -48,6 +49,7 @@ if ready_after < half
 end
 
 .include trip_search.inc
+delete all
 resume
 let offset_mv = trip * 1e3
 print code_before

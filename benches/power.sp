@@ -22,7 +22,7 @@ EMBER-LATCH active power at 200 MHz, trim codes +15 and -15
 let trip = 0
 let half = 0
 let t_search = 10e-9
-stop when time = $&t_search
+stop when time > $&t_search
 
 * A 40 ps step gives the power of a 20 ps step within 0.1 uW, in a quarter
 * less CPU time.
@@ -43,6 +43,7 @@ let trip_minus15 = trip
 let t_start = t_search + 10e-9
 .include power_window.inc
 let power_minus15_uw = power_window_uw
+delete all
 resume
 
 * Figures

@@ -12,7 +12,8 @@ while period_count < 12
   let level = trip + sign * 5e-3
   alter vtest dc = $&level
   let t_search = t_search + 5e-9
-  stop when time = $&t_search
+  delete all
+  stop when time > $&t_search
   resume
 
   let last = length(v(out)) - 1

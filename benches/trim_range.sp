@@ -21,7 +21,7 @@ let trip_plus15 = 0
 let trip_minus15 = 0
 let high = 0
 let t_search = 10e-9
-stop when time = $&t_search
+stop when time > $&t_search
 tran 20p 540.5n
 let high = v(vdda)[0]
 
@@ -46,6 +46,7 @@ let trip_plus15 = trip
 alter vset_s dc = 0
 .include trip_search.inc
 let trip_minus15 = trip
+delete all
 resume
 
 * Figures

@@ -5,9 +5,11 @@
 * a clock edge of the 5 ns clock. Each step spends one decision at -150 mV,
 * which clears OUT, and one at the trial level, whose OUT is read 2 ns ahead
 * of the following edge. An unresolved decision leaves OUT low and reads as
-* negative. Leaves the trip point in volts in the vector trip. The stops hold
-* only with reltol at 1e-4 or tighter (with ngspice's default the transient
-* runs through them), so every read checks that it was stopped in time.
+* negative. Leaves the trip point in volts in the vector trip. Each stop is
+* a condition past a time rather than at it, after the earlier ones are
+* deleted: a stop at an exact time was skipped in some mismatch samples of
+* the extracted core under ngbehavior=hsa, and so was one at the default
+* reltol. Every read still checks that the transient stopped in time.
 
 let lo = -80e-3
 let hi = 80e-3
@@ -17,12 +19,14 @@ while step < 13
 
   alter vtest dc = -150e-3
   let t_search = t_search + 5e-9
-  stop when time = $&t_search
+  delete all
+  stop when time > $&t_search
   resume
 
   alter vtest dc = $&mid
   let t_search = t_search + 5e-9
-  stop when time = $&t_search
+  delete all
+  stop when time > $&t_search
   resume
 
   let last = length(v(out)) - 1

@@ -29,7 +29,7 @@ let code = 0
 let trip_unequal = 0
 let t_search = 120e-9
 alter rinn 10
-stop when time = $&t_search
+stop when time > $&t_search
 tran 20p 380.5n
 let half = v(vdda)[0] / 2
 
@@ -46,6 +46,7 @@ let trip_unequal = trip
 * Matched sources
 alter rinn 1k
 .include trip_search.inc
+delete all
 resume
 
 let trip_unequal_mv = trip_unequal * 1e3

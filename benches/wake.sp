@@ -29,13 +29,14 @@ let code = 0
 let code_before = 0
 let errors = 0
 let judged = 0
-stop when time = 130e-9
+stop when time > 130e-9
 tran 20p 209n
 
 * Code before the first power-down
 let half = v(vdda)[0] / 2
 .include read_code.inc
 let code_before = code
+delete all
 resume
 
 * READY must still be low at the capture of each wake's E2 decision

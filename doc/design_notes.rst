@@ -10,18 +10,25 @@ tail of 1/0.5 under an nfet_01v8_lvt input pair of 12/0.5 a side, drawn as
 two two-finger devices a side for a common-centroid quad, with pfet_01v8
 0.8/0.15 precharge devices on D+ and D-. The low-threshold pair keeps
 overdrive at ss_cold, and its area sets the matching. Stage 2 (el_latch) is a
-cross-coupled latch with a 1.5/0.2 PMOS tail gated by CLKB_I and 1/0.15
+cross-coupled latch with a 1.5/0.2 PMOS tail gated by CLKB_I and 0.42/0.15
 reset devices driven by D+ and D-. Stage 3 (el_srlatch) is a NAND latch whose
 input devices have their gates on one stage 2 output and their sources on the
 other, so an input trips only when its side leads by about a threshold voltage
 and a stage 2 that has not resolved leaves OUT as it was. The clock gate
 (el_clkgate) latches the enable while CLK is low and forms CLK_I as a NOR of
-the inverted clock and the inverted enable, with CLKB_I its complement.
+the inverted clock and the inverted enable. CLKB_I is the inverse of CLK_I
+through a long pull-down (0.42/1), so the stage 2 tail opens only as D+ and
+D- begin to fall.
 
 The trim bank (el_trim) has a bank of 15 unit MOS capacitors (nfet_01v8
 0.42/0.43) and a half unit (0.42/0.23) on each of D+ and D-, steered by ten
 NAND2 gates. The input switches (el_switch) are nfet_01v8_lvt 1/0.15 in
 parallel with pfet_01v8_lvt 24/0.35, with a CAL inverter inside.
+
+The core (el_core) is drawn by layout/el_core.py and simulated from its
+extracted netlist in every bench of the macro (section 10). The input
+switches stay schematic, with an estimated 3 fF of wire from each switch to
+the core.
 
 2. Design failures and their fixes
 ==================================
@@ -119,6 +126,54 @@ after a reset every controller output sat at 0 V. The calibrate bench
 therefore runs the bisection inside the same transient, stopped and resumed at
 each step, while the controller itself drives the code that it kept through
 power-down.
+
+2.10 Wiring capacitance of the first drawn core
+-----------------------------------------------
+
+The first assembly of the drawn core matched its schematic and was clean in
+both DRC decks, but its extracted wiring (203.5 fF in all) doubled every step
+of the decision. The macro's power at code 0 rose from 84 uW with no wiring
+to 132.8 uW (`signoff sim signoff/ember_latch.toml power --corner tt`, before
+the bench moved to the worst code), against 120 uW, and core_delay at
+ss_cold rose from 1.01 ns on the schematic to 2.03 ns. Removing the wiring
+capacitance of one net at a time from the extracted netlist gave its cost at
+tt: D+ and D- together 23 uW, CLK_I 15.5 uW, LP and LN 7 uW, the inverted
+clock 6.5 uW and OUT with OUTB 5 uW. The nets were 11.0 fF (D+), 11.6 fF
+(D-), 10.5 fF (CLK_I) and 6.6 fF (LP), against the 1 to 3 fF estimates of
+the schematic. Three passes over the layout cut them to the figures of
+section 10: the trim bank became one device a bit hung from the D+ and D-
+trunks (the first drawing had a row a bit and a 6.6 um gate tie), the clock
+gate moved beside stage 2, so CLK_I no longer runs through the latch block,
+signal wires went to 0.14 um where no via lands, and no supply strap of the
+assembly crosses the D+, D- or CLK_I risers. After the second pass the
+power at the worst trim code (the bench of section 6) was 134.0 uW, and the
+third pass took about 1 uW more off it.
+
+Two circuit changes took the rest, each checked on the extracted netlist at
+tt (power at the worst code) and ss_cold (delay) by editing device sizes in
+a copy of the deck that `signoff sim` wrote. The crowbar current of stage 2,
+which flows from its tail into the reset devices until D+ and D- fall, was
+the largest part of that block's power. A slow CLKB_I pull-down (0.42/1
+from 0.84/0.15) opens the tail later (0.28 ns after CLK at ff_hot, while D+
+and D- cross half the supply at 0.72 ns) and saved 7 uW at no delay.
+Reset devices of 0.42 um from 1 um saved 6.3 uW for 0.1 ns at ss_cold.
+Other changes were measured and not kept: a stage 2 tail of 1 um (-7 uW,
++0.17 ns), a clock driver stack of 2 um (-1.4 uW, +0.09 ns), cross-coupled
+PMOS of 0.7 um (-1.3 uW, +0.24 ns), a CLKB_I inverter PMOS of 0.6 um
+(-0.3 uW), a smaller clock inverter (-0.4 uW, +0.02 ns) and a pull-down
+stack with its lower device gated by VDD (-1.3 uW, needs one more device).
+The drawn core now gives 118.98 uW at tt, so the power row holds by 1%.
+
+2.11 Trim range close to its limit on the drawn core
+----------------------------------------------------
+
+The wiring on D+ and D- lowers the step dC/C_D of every trim unit. On the
+first drawn core the range at ss_cold fell from 31.2 mV (schematic) to
+25.7 mV (`signoff sim signoff/ember_latch.toml trim_range --corner
+ss_cold`), against 25 mV. Lengthening the unit to 0.48 um gave 28.0 mV in
+the edited deck but cost 2.2 uW at the worst code, which the power row
+cannot afford, so the unit is unchanged. The lighter D nodes of the later
+passes and the smaller reset devices raised the range again (section 10).
 
 3. Open points of the first cut
 ===============================
@@ -401,18 +456,28 @@ range at fs_cold_low (32.6 mV) is close to that of ss_cold (31.2 mV), so
 both crossings are the places to watch when the switches or the trim unit
 change.
 
-8. Planted circuit fault
-========================
+8. Planted faults
+=================
 
-The fault trim_bit2_on_dn (tests/faults/trim_bit2_on_dn.patch) puts the gates
-of the four bit 2 units of the D+ trim bank on D- instead of D+, a copy slip
-from the D- bank. Code +15 then adds 11 units to D+ and 4 to D-. The row
-trim_range must fail. In `signoff run signoff/ember_latch.toml --only faults
--j 3` on the schematic, the check passed (2456 s of wall time on 3 cores,
-most of it the spec run of the clean copy). The upward range fell to 17.2 mV at ss_cold, 22.7 mV
-at tt and 26.8 mV at ff_hot, while the downward range stayed at 29.2, 38.3 and
-45.1 mV, so the row failed at two corners. When el_core is simulated from its
-layout, the same patch must also move those four gates in layout/el_core.py.
+The circuit fault trim_bit3_weight (tests/faults/trim_bit3_weight.patch)
+gives bit 3 of both trim banks four units, the weight of bit 2, in
+ip/el_trim.spice and in layout/el_core.py alike, so the drawn core still
+matches its schematic and the slip reaches the extracted netlist that the
+benches simulate. Code 15 then adds 11 units instead of 15. The row
+trim_range must fail. The first version of this fault moved the gates of
+the D+ bit 2 units to D- in the schematic alone. On the schematic core it
+was caught at ss_cold and tt (17.2 and 22.7 mV upward against 25 mV, 26.8 mV
+at ff_hot), in `signoff run signoff/ember_latch.toml --only faults -j 3`.
+Once the core was simulated from its layout a schematic-only patch no longer
+reached the benches, and in the drawn bank the bit 2 device hangs from the
+D+ trunk, so the fault was replaced by one that both views can carry.
+
+The layout fault half_unit_steering (tests/faults/half_unit_steering.patch,
+entry of signoff/el_core.toml) feeds the decoder gate of the D+ half unit
+from TRIM_S instead of the inverted sign, as if copied from the D- side. The
+half units of both banks would then switch together and the search would
+truncate instead of round. It is a slip of this core's decoder, and lvs must
+fail.
 
 9. CPU time
 ===========

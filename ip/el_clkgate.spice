@@ -37,6 +37,6 @@ xdn2   clk_i enb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * fall. Until then the reset devices hold LP and LN low against the tail, and
 * that crowbar current was the largest part of stage 2's power.
 xbp    clkb_i clk_i vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tail off at precharge
-xbn    clkb_i clk_i vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ tail opens 0.28 ns after CLK at ff_hot, D at half 0.72 ns
+xbn    clkb_i clk_i vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ tail opens after D+ and D- start to fall
 
 .ends el_clkgate

@@ -6,7 +6,7 @@
 
 * Clocked tail
 * L is 0.2 um because pfet_01v8 at 0.15 um leaks about 50 nA/um at ff_hot.
-xtail  tail  clkb_i vdd   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.2  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ 0.46 ns regeneration at ss_cold
+xtail  tail  clkb_i vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.2  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ crowbar and power against delay, 2.06 ns at ss_cold
 
 * Cross-coupled pair
 xpp    lp    ln     tail  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pull-up to full swing
@@ -15,7 +15,7 @@ xnp    lp    ln     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=
 xnn    ln    lp     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ metastable level near 0.8 V
 
 * Reset devices
-xrp    lp    dn     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ crowbar against the tail, 6 uW at tt
-xrn    ln    dp     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ crowbar against the tail, 6 uW at tt
+xrp    lp    dn     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 0.42 um tripled the untrimmed offset
+xrn    ln    dp     vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 0.42 um tripled the untrimmed offset
 
 .ends el_latch

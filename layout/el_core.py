@@ -611,8 +611,9 @@ def draw_stage1():
 
 # Placement (um)
 STAGE2_GAP      = 1.3     # centre line to the inner diffusion of each stage 2 half
-STAGE2_RESET_W  = 0.42    # reset devices, as in ip/el_latch.spice
+STAGE2_RESET_W  = 1.0     # reset devices, as in ip/el_latch.spice
 STAGE2_N_SPACE  = 0.27    # reset to latch NMOS diffusion
+STAGE2_TAIL_W   = 1.0     # clocked tail, drawn as two halves
 STAGE2_N_Y      = 0.8
 STAGE2_P_Y      = 3.8
 STAGE2_LP_Y     = 2.55    # cross-coupling tracks
@@ -700,7 +701,7 @@ def strip(device, index):
 # Stage 2
 # -----------------------------------------------------------------------------
 # Matching: the LN half (xrn, xnn, xpn) is the mirror image of the LP half
-# (xrp, xnp, xpp) about x = 0, and the tail is split into two 0.75 um halves
+# (xrp, xnp, xpp) about x = 0, and the tail is split into two 0.5 um halves
 # on the centre line with one poly gate, so either latch node sees the same
 # devices and wiring. The two cross-coupling tracks are mirror images except
 # for their heights, 0.5 um apart.
@@ -731,8 +732,8 @@ def draw_stage2(cell):
     xpn = mos(cell, "p", 1.0, 0.15, 1, -STAGE2_GAP - length, STAGE2_P_Y, "left")
     xpp = mos(cell, "p", 1.0, 0.15, 1, STAGE2_GAP, STAGE2_P_Y, "right")
     half = 0.2 + 2 * SD_LENGTH
-    tail_left = mos(cell, "p", 0.75, 0.2, 1, SD_LENGTH / 2 - half, STAGE2_P_Y, "left")
-    tail_right = mos(cell, "p", 0.75, 0.2, 1, -SD_LENGTH / 2, STAGE2_P_Y, "right")
+    tail_left = mos(cell, "p", STAGE2_TAIL_W / 2, 0.2, 1, SD_LENGTH / 2 - half, STAGE2_P_Y, "left")
+    tail_right = mos(cell, "p", STAGE2_TAIL_W / 2, 0.2, 1, -SD_LENGTH / 2, STAGE2_P_Y, "right")
     gate_y = tail_left["G"][1]
     rect(cell, "poly", -SD_LENGTH / 2, gate_y - 0.165, SD_LENGTH / 2, gate_y + 0.165)
 
@@ -866,7 +867,7 @@ def draw_clock_gate(cell):
     # clkb_i inverter
     # The long pull-down grows to the left, so its drain strip and gate
     # contact stay under those of the PMOS.
-    xbn = mos(cell, "n", 0.42, 1.0, 1, x - 0.85, n_y, "right")
+    xbn = mos(cell, "n", 0.42, 1.5, 1, x - 1.35, n_y, "right")
     xbp = mos(cell, "p", 1.0, 0.15, 1, x, p_y, "right")
 
     # Driver, the PMOS pair in series on one diffusion

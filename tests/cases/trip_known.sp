@@ -17,7 +17,7 @@ bout      out        0  v = (v(test_slew) > trip_true) ? 1.8 : 0
 .control
 let trip = 0
 let t_search = 10e-9
-stop when time = $&t_search
+stop when time > $&t_search
 tran 20p 140.5n
 .include ../../benches/trip_search.inc
 let trip_mv = trip * 1e3
