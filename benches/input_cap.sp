@@ -6,7 +6,11 @@ EMBER-LATCH input capacitance in precharge and evaluation
 * part of the current that a 1 V AC source at one pin drives into it, with
 * the other pin held. CLK is held low (precharge) or high (evaluation). With
 * CLK high the clock gate's latch keeps whatever the operating point gives
-* it, so its enable node is set to the enabled state.
+* it, so its enable node is set to the enabled state. The nodeset names
+* the net of the extracted core (xgate_en), which is what the configuration
+* simulates; signoff does not rename nets in a nodeset, so a run with
+* --schematic stops with an ngspice error. The deck also checks the gated
+* clock and fails if the gate came up disabled.
 
 .include ../ip/ember_latch.spice
 
@@ -26,7 +30,8 @@ rvcm      vcm_src  vcm  1k
 
 xmacro    inp inn vcm clk pd cal trim_s trim_m3 trim_m2 trim_m1 trim_m0 out outb vdda 0  ember_latch
 
-.nodeset v(xmacro.xcore.xgate.en)={vdd}
+.nodeset v(xmacro.xcore.xgate_en)={vdd}
+
 
 .control
 let omega = 2 * pi * 10e6

@@ -26,7 +26,7 @@ NAND2 gates. The input switches (el_switch) are nfet_01v8_lvt 1/0.15 in
 parallel with pfet_01v8_lvt 24/0.35, with a CAL inverter inside.
 
 The core (el_core) is drawn by layout/el_core.py and simulated from its
-extracted netlist in every bench of the macro (section 10). The input
+extracted netlist in every bench of the macro (section 9). The input
 switches stay schematic, with an estimated 3 fF of wire from each switch to
 the core.
 
@@ -141,7 +141,7 @@ tt: D+ and D- together 23 uW, CLK_I 15.5 uW, LP and LN 7 uW, the inverted
 clock 6.5 uW and OUT with OUTB 5 uW. The nets were 11.0 fF (D+), 11.6 fF
 (D-), 10.5 fF (CLK_I) and 6.6 fF (LP), against the 1 to 3 fF estimates of
 the schematic. Three passes over the layout cut them to the figures of
-section 10: the trim bank became one device a bit hung from the D+ and D-
+section 9: the trim bank became one device a bit hung from the D+ and D-
 trunks (the first drawing had a row a bit and a 6.6 um gate tie), the clock
 gate moved beside stage 2, so CLK_I no longer runs through the latch block,
 signal wires went to 0.14 um where no via lands, and no supply strap of the
@@ -154,15 +154,23 @@ tt (power at the worst code) and ss_cold (delay) by editing device sizes in
 a copy of the deck that `signoff sim` wrote. The crowbar current of stage 2,
 which flows from its tail into the reset devices until D+ and D- fall, was
 the largest part of that block's power. A slow CLKB_I pull-down (0.42/1
-from 0.84/0.15) opens the tail later (0.28 ns after CLK at ff_hot, while D+
+from 0.84/0.15) opened the tail later (0.28 ns after CLK at ff_hot, while D+
 and D- cross half the supply at 0.72 ns) and saved 7 uW at no delay.
-Reset devices of 0.42 um from 1 um saved 6.3 uW for 0.1 ns at ss_cold.
-Other changes were measured and not kept: a stage 2 tail of 1 um (-7 uW,
-+0.17 ns), a clock driver stack of 2 um (-1.4 uW, +0.09 ns), cross-coupled
-PMOS of 0.7 um (-1.3 uW, +0.24 ns), a CLKB_I inverter PMOS of 0.6 um
-(-0.3 uW), a smaller clock inverter (-0.4 uW, +0.02 ns) and a pull-down
-stack with its lower device gated by VDD (-1.3 uW, needs one more device).
-The drawn core now gives 118.98 uW at tt, so the power row holds by 1%.
+Reset devices of 0.42 um from 1 um saved 6.3 uW for 0.1 ns at ss_cold,
+but they were not kept (2.12). The power that they saved came instead from
+a stage 2 tail of 1 um from 1.5 um and a CLKB_I pull-down of 0.42/1.5. With
+the reset devices at 1 um, the tail at 1 um alone gave 120.7 uW and 2.00 ns
+in the edited deck, and the longer pull-down took the power to 119.1 uW
+with a delay of 2.10 ns (`signoff sim` of power at tt and delay at ss_cold
+on the drawn core). Other changes were measured and not kept: a clock driver stack of
+2 um (-1.4 uW, +0.09 ns), cross-coupled PMOS of 0.7 um (-1.3 uW, +0.24 ns),
+a CLKB_I inverter PMOS of 0.6 um (-0.3 uW) and a smaller clock inverter
+(-0.4 uW, +0.02 ns). A CLKB_I pull-down of 0.42/0.15 in series with a
+0.42/2 device whose gate is on VDD gave 118.0 uW at 1.97 ns and the least
+offset, because it keeps the long gate off CLK_I, but it needs one more
+device, which was not drawn, so it stays an option for the next layout
+pass. The power row holds by 0.8% and the delay
+row by 4.5%, both with little margin.
 
 2.11 Trim range close to its limit on the drawn core
 ----------------------------------------------------
@@ -173,7 +181,39 @@ first drawn core the range at ss_cold fell from 31.2 mV (schematic) to
 ss_cold`), against 25 mV. Lengthening the unit to 0.48 um gave 28.0 mV in
 the edited deck but cost 2.2 uW at the worst code, which the power row
 cannot afford, so the unit is unchanged. The lighter D nodes of the later
-passes and the smaller reset devices raised the range again (section 10).
+passes raised the range to 26.5 mV at ss_cold (section 9), still with
+little margin.
+
+2.12 Narrow reset devices tripled the untrimmed offset
+-----------------------------------------------------
+
+With the stage 2 reset devices at 0.42 um the macro met every binding row on
+the drawn core (118.98 uW, 1.92 ns, offset after calibration from -0.85 to
++2.18 mV over 60 samples), but the untrimmed offset of the same 20 samples
+per corner spread to +-23 mV, against -5.5 to +7.3 mV on the schematic, in a
+`signoff run signoff/ember_latch.toml -j 6` of that state. The trim range at
+ss_cold is 25.8 mV, so a part a little further out could not be trimmed. In
+a copy of the deck of one sample (ss_cold, sample 1) the offset was -21.2 mV
+with 0.42 um, -20.8 mV with 0.42/0.36 (the same gate area as 1/0.15) and
+-8.7 mV with 1 um, so the cause is the strength of the reset devices, not
+their area. A weak reset device releases its latch node while D+ and D- are
+still close together, so stage 2's own threshold mismatch counts for more.
+The reset devices are back at 1/0.15, and the power came from the tail and
+the CLKB_I pull-down (2.10). A later opening of the stage 2 tail also
+lowered that sample's offset (-11.3 mV with the kept sizes).
+
+2.13 Trip searches skipped a stop under ngbehavior=hsa
+------------------------------------------------------
+
+In the same run, 8 of the 20 offset_raw samples at ss_cold printed "the
+transient did not stop", and the search returned the edge of its window.
+The first `stop when time = 10 ns`, set before the transient, was ignored,
+which happened only with signoff's start-up file (ngbehavior=hsa) and not
+without it, in a copy of the deck of sample 1. Every stop of the benches is
+now a condition past a time (`stop when time > T`) after `delete all`, so an
+old condition cannot stop the run again, and each read still checks the
+time at which the transient stopped. The copy of sample 1 then gave a trip
+point, and the known-answer tests of the search pass.
 
 3. Open points of the first cut
 ===============================
@@ -479,8 +519,71 @@ half units of both banks would then switch together and the search would
 truncate instead of round. It is a slip of this core's decoder, and lvs must
 fail.
 
-9. CPU time
-===========
+9. Drawn core
+=============
+
+The core is drawn by layout/el_core.py, one klayout.db script that `make
+build` runs into build/gds/el_core.gds. It has a function for a MOS device, a
+tap, a contact stack and a straight wire, and the placement and wires of
+each block written out. Stage 1 with the trim bank and its decoders is one
+cell (33.4 by 21.4 um) at the bottom, and stage 2, stage 3 and the clock gate
+are one cell (25.0 by 12.2 um) above it, 1.5 um apart. The supplies run on
+metal 3 trunks left (VSS) and right (VDD) of the blocks, fed by metal 4
+straps. Only VSS taps the substrate. The core is 40.3 by 38.1 um.
+
+The following matching measures are taken, each stated in the script beside
+its code:
+
+- The input pair is a common-centroid ABBA quad of four two-finger devices,
+  with a dummy at each end whose gate, source and drain are on VSS, under one
+  lvtn region.
+- Stage 2 is a mirror image about the core's centre line, with its tail
+  split into two halves on that line. Stage 3 is a mirror image in every
+  input device and position; only the NAND widths of the OUT and OUTB sides
+  differ, as in the schematic.
+- The D+ and D- trim banks and their decoders are mirror images about the
+  same line. Each bit is one device whose width is its weight in units
+  (0.42, 0.84, 1.68 and 3.36 um at 0.43 um), hung from the D+ or D- trunk.
+- D+ and D- leave stage 1 and reach stage 2 on mirror-image metal 3 risers
+  with their jogs at one height, and no supply strap crosses them. The D-
+  trunk in stage 1 is shorter than the D+ trunk (it stops at the last D-
+  drain), which leaves the two nets within 0.1 fF.
+
+The following table gives the extracted wiring capacitance of the switching
+nets, summed from `signoff extract signoff/el_core.toml el_core`
+(capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Net
+     - Wiring
+   * - D+, D-
+     - 7.5, 7.4 fF
+     - LP, LN
+     - 5.8, 5.8 fF
+   * - CLK_I
+     - 8.1 fF
+     - CLKB_I
+     - 2.6 fF
+   * - Inverted clock
+     - 5.5 fF
+     - OUT, OUTB
+     - 4.3, 4.0 fF
+   * - INP_I, INN_I
+     - 6.0, 5.1 fF
+     - Stage 1 tail
+     - 6.0 fF
+
+@CORE_FIGURES@
+
+The crossings of section 7 were run on the schematic core, before the core
+was drawn. They were not repeated on the extracted core.
+
+10. CPU time
+============
 
 The following table gives the CPU time of one run of each bench at tt on one
 core, measured with /usr/bin/time around `signoff sim ... --corner tt
