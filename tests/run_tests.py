@@ -91,6 +91,67 @@ def check_judge_without_ready(folder):
     return ""
 
 
+def kick_case(swapped):
+    text = (CASES / "kick_known.sp").read_text()
+    if swapped:
+        text = text.replace(".param drop_p=-20m drop_n=-30m rise_p=40m rise_n=50m",
+                            ".param drop_p=-30m drop_n=-20m rise_p=50m rise_n=40m")
+    return text
+
+
+def check_kick(swapped):
+    def check(folder):
+        output = run_deck(kick_case(swapped), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        found = {name: figure(output, name) for name in ("kick_mv", "kick_diff_mv", "peak_rise_d", "peak_fall_d")}
+        sign = -1 if swapped else 1
+        expected = {"kick_mv": 50, "kick_diff_mv": 10, "peak_rise_d": 10 * sign, "peak_fall_d": -10 * sign}
+        for name, value in expected.items():
+            if abs(found[name] - value) > 0.5:
+                return f"{name} {found[name]:.2f} mV, expected {value} mV"
+        return ""
+    return check
+
+
+def check_kick_without_pin(folder):
+    text = re.sub(r"(?m)^vinn .*\n", "", kick_case(False))
+    output = run_deck(text, folder)
+    if not has_error(output):
+        return "a missing INN node did not stop the kick measurement"
+    return ""
+
+
+def check_power(folder):
+    output = run_deck((CASES / "power_known.sp").read_text(), folder)
+    if has_error(output):
+        return "ngspice reported an error"
+    found = figure(output, "power_window_uw")
+    if abs(found - 90) > 0.9:
+        return f"power {found:.2f} uW, expected 90 uW"
+    return ""
+
+
+def check_power_reversed(folder):
+    text = (CASES / "power_known.sp").read_text().replace("iload     vdda    0  50u", "iload     0    vdda  50u")
+    output = run_deck(text, folder)
+    if has_error(output):
+        return "ngspice reported an error"
+    found = figure(output, "power_window_uw")
+    if abs(found + 90) > 0.9:
+        return f"power {found:.2f} uW with the supply taking current back, expected -90 uW"
+    return ""
+
+
+def check_power_stopped(folder):
+    text = (CASES / "power_known.sp").read_text().replace(
+        "vout      out     0  pulse(0 1.8 5n 100p 100p 4.9n 10n)", "vout      out     0  0")
+    output = run_deck(text, folder)
+    if not has_error(output):
+        return "an OUT that stopped toggling did not void the power window"
+    return ""
+
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -98,6 +159,12 @@ TESTS = {
     "trip search fails past the end of the transient": check_trip_cut_short,
     "judge counts one wrong decision and one mid-rail OUT": check_judge,
     "judge fails without READY": check_judge_without_ready,
+    "kick peaks find 50 mV and +-10 mV": check_kick(False),
+    "kick peaks find the same with the pins swapped": check_kick(True),
+    "kick peaks fail without INN": check_kick_without_pin,
+    "power window finds 90 uW": check_power,
+    "power window keeps the sign of the supply current": check_power_reversed,
+    "power window fails when OUT stops": check_power_stopped,
 }
 
 
