@@ -152,6 +152,35 @@ def check_power_stopped(folder):
     return ""
 
 
+def input_cap_case(folder, cap_p, cap_n, clock="clk"):
+    """input_cap.sp on the stand-in macro, whose gated clock follows clock."""
+    standin = (CASES / "input_cap_standin.inc").read_text()
+    standin = standin.replace("rclock   clk      clk_i", f"rclock   {clock:8s} clk_i")
+    (folder / "standin.inc").write_text(standin)
+    text = (ROOT / "benches" / "input_cap.sp").read_text()
+    return text.replace(".include ../ip/ember_latch.spice",
+                        f".param vdd=1.8 cap_p={cap_p} cap_n={cap_n}\n.include {folder}/standin.inc")
+
+
+def check_input_cap(cap_p, cap_n):
+    def check(folder):
+        output = run_deck(input_cap_case(folder, cap_p, cap_n), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        found = figure(output, "input_cap_ff")
+        expected = max(float(cap_p[:-1]), float(cap_n[:-1]))
+        if abs(found - expected) > 0.01 * expected:
+            return f"input capacitance {found:.2f} fF, expected {expected} fF"
+        return ""
+    return check
+
+
+def check_input_cap_disabled(folder):
+    output = run_deck(input_cap_case(folder, "100f", "130f", clock="vss"), folder)
+    if "Error: the gated clock is low" not in output:
+        return "a gated clock stuck low was not reported as an error"
+    return ""
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -165,6 +194,9 @@ TESTS = {
     "power window finds 90 uW": check_power,
     "power window keeps the sign of the supply current": check_power_reversed,
     "power window fails when OUT stops": check_power_stopped,
+    "input capacitance finds 130 fF on INN": check_input_cap("100f", "130f"),
+    "input capacitance finds 130 fF on INP": check_input_cap("130f", "100f"),
+    "input capacitance fails with the gated clock low": check_input_cap_disabled,
 }
 
 
