@@ -185,7 +185,7 @@ passes raised the range to 26.5 mV at ss_cold (section 9), still with
 little margin.
 
 2.12 Narrow reset devices tripled the untrimmed offset
------------------------------------------------------
+------------------------------------------------------
 
 With the stage 2 reset devices at 0.42 um the macro met every binding row on
 the drawn core (118.98 uW, 1.92 ns, offset after calibration from -0.85 to
@@ -577,7 +577,49 @@ nets, summed from `signoff extract signoff/el_core.toml el_core`
      - Stage 1 tail
      - 6.0 fF
 
-@CORE_FIGURES@
+The following table gives the figures of the drawn core in the CI run of
+commit 6aa3c12 (.ci/run on a clean clone, 8 cores): `signoff run
+signoff/el_core.toml` for the core alone and `signoff run
+signoff/ember_latch.toml` for the macro, whose benches simulate the
+extracted core with the schematic input switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core_delay (limit 2.2 ns)
+     - 1.39 ns
+     - 2.10 ns
+     - 1.16 ns
+   * - delay of the macro (limit 2.2 ns)
+     - 1.38 ns
+     - 2.10 ns
+     - 1.15 ns
+   * - trim_range (at least 25 mV)
+     - 34.3 mV
+     - 26.5 mV
+     - 39.8 mV
+   * - offset after calibration, 20 samples
+     - -1.04 to +1.67 mV
+     - -0.65 to +2.59 mV
+     - -0.63 to +2.31 mV
+   * - offset before calibration, 20 samples
+     - -10.3 to +8.2 mV
+     - -9.9 to +8.6 mV
+     - -9.4 to +9.6 mV
+
+The power at the worst trim code is 119.0 uW at tt and the power-down
+current 4.8 nA at ff_hot. The core passes drc in both decks and lvs, its
+area is 1532 um^2 and its wiring 187.9 fF (el_core.area_um2 and
+el_core.wiring_fF). The untrimmed offset spreads wider than on the schematic
+(-5.5 to +7.3 mV over the same samples), and its largest value at ss_cold
+(9.9 mV) uses 37% of the trim range there. The offset after calibration leans positive
+(mean +1.2 mV at ss_cold), which the extracted asymmetries of D+ and D- (the
+shorter D- trunk, INP_I carrying 0.9 fF more than INN_I) may explain; that
+was not separated by a run.
 
 The crossings of section 7 were run on the schematic core, before the core
 was drawn. They were not repeated on the extracted core.
@@ -664,9 +706,20 @@ At ss_cold and ff_hot, unequal_sources took 89.6 s and 88.7 s on the slower
 host. With input_cap and kick at three corners and power at tt alone, the
 changes add about 5 core-minutes to a CI run on that host.
 
-The whole CI run (.ci/run on a clean clone of commit c48be75, 8 cores, with
-an empty HOME and nothing else running) took 483 s of wall time and 62
-core-minutes of CPU time (user 3658 s, system 56 s), of which `signoff run`
-took 482 s. At that rate a 2-core machine needs about 31 minutes. The verdict
-was SIGNOFF OPEN, with the six rows of signoff/pending open and every other
-row met.
+The whole CI run of the first cut (.ci/run on a clean clone of commit
+c48be75, 8 cores, with an empty HOME and nothing else running) took 483 s of
+wall time and 62 core-minutes of CPU time, on the schematic core.
+
+With the core drawn, every bench of the macro simulates the extracted core,
+whose 188 fF of wiring adds about 360 capacitors to each run. The table
+above holds the schematic core's times; the benches were not timed one by
+one on the extracted core. The CI run of commit 6aa3c12 (.ci/run on a clean
+clone beside the shared folder, 8 cores, an empty HOME and nothing else
+running) took 1288 s of wall time and 153 core-minutes of CPU time (user
+9113 s, system 92 s), measured with /usr/bin/time -v around .ci/run. Of the
+wall time, `signoff run signoff/ember_latch.toml` took 1169 s for its spec
+check and 101 s for the circuit fault, and `signoff run signoff/el_core.toml`
+about 25 s. The verdicts were SIGNOFF PASS for el_core and SIGNOFF OPEN for
+ember_latch, with only the rows of signoff/pending open. The CPU time is
+close to the aim of 160 core-minutes, so a 2-core machine needs about 80
+minutes, inside CI's limit of two hours but past the 30-minute aim.

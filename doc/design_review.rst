@@ -200,8 +200,9 @@ the schematic, and the spec run of the fault check repeated them.
      - The power bench finds the trip point at code +15 and at code -15 and
        alternates the decisions 5 mV either side of it. The larger of the
        two powers is the figure of the row.
-     - ``power`` at tt (row power): 105.1 uW at code +15 and at -15,
-       against 92.3 uW at code 0 before
+     - ``power`` at tt (row power): 105.1 uW at code +15 and at -15 on
+       the schematic, against 92.3 uW at code 0 before; 119.0 uW on the
+       drawn core
      - passes
    * - R15
      - Each input pin carries 119 fF in precharge and 154 fF in evaluation
@@ -216,8 +217,9 @@ the schematic, and the spec run of the fault check repeated them.
        trim code, so none is kept. The kick must be reduced at its source
        in stage 1.
      - ``input_cap`` and ``kick`` at three corners: 154.4 fF and 70.9 mV
-       at ff_hot, at most 1.3 mV across the pins
-     - reported; reduction open (pending)
+       at ff_hot, at most 1.3 mV across the pins; on the drawn core
+       160.4 fF, 68.4 mV and 2.3 mV
+     - reported; reduction open (a change of stage 1)
    * - R16
      - With INP through 1 kohm and INN through 10 ohm, the trip point after
        calibration moves by 10 to 15 mV. Calibration shorts the inputs to
@@ -230,18 +232,19 @@ the schematic, and the spec run of the fault check repeated them.
        the switch block halved the shift at tt (6.0 mV) and was not kept
        for its power.
      - ``unequal_sources`` at three corners (row unequal_sources_shift):
-       13.1 mV at tt, 10.0 mV at ss_cold, 15.3 mV at ff_hot
-     - reported; fix open (pending)
+       13.1 mV at tt, 10.0 mV at ss_cold, 15.3 mV at ff_hot; on the drawn
+       core 12.0, 9.5 and 13.8 mV
+     - reported; fix open (a change of stage 1)
 
 5. Status
 =========
 
 A status of passes means that the covering bench met its row at tt, ss_cold
-and ff_hot in `signoff run signoff/ember_latch.toml` on the schematic, with
-the figures given in the README (switch 1.03 kohm, delay 1.14 ns, trim range
-31.2 mV and offset after calibration within +-2.24 mV at their worst corner,
-no wrong decision in function, function_duty55 and wake). The spec run of the
-clean copy in `signoff run signoff/ember_latch.toml --only faults -j 3` gave
-the same figures after these changes, with 105.1 uW at tt for R14. A status of reported means that the
-covering row prints its figure at every corner and has no limit. A case
-marked open is listed in signoff/pending with the part that it waits for.
+and ff_hot in `signoff run signoff/ember_latch.toml` in the CI run of commit 6aa3c12, with the core
+simulated from its extracted layout and the input switches from their
+schematic. The README gives those figures. A status of reported means that
+the covering row prints its figure at every corner and has no limit. A case
+marked open on a part that is not built yet is listed in signoff/pending
+with that part. The reductions of R15 and R16 are not in signoff/pending,
+because their rows have no limit; they wait for a change of stage 1, whose
+sizes stand as named values at the top of layout/el_core.py.

@@ -9,8 +9,10 @@ output latch) is trimmed by a sign-magnitude bank of switched MOS capacitors on
 the first stage's outputs. A small SystemVerilog controller finds the trim code
 by a successive-approximation search with a majority of three decisions per
 bit, keeps the code through power-down and raises READY when decisions are
-valid. The macro is at first cut: every block is transistor-level schematic,
-and nothing is drawn yet.
+valid. Every block is at transistor level. The core (the three stages, the
+trim bank and the clock gate) is drawn by one klayout.db script, and every
+bench of the macro simulates its extracted netlist; the input switches stay
+schematic.
 
 ## 1. Block diagram
 
@@ -50,50 +52,85 @@ clears the retained code, so the next enable calibrates again.
 
 ## 3. Results
 
-The following table gives the figures of `signoff run signoff/ember_latch.toml`
-on this release. Every figure comes from the schematic (transistors with
-estimated wire loads, no extracted layout), at the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C); the offsets come from 20
-fixed-seed mismatch samples at each corner.
+The following table gives the figures of `signoff run
+signoff/ember_latch.toml` in the CI run of commit 6aa3c12 (.ci/run on a
+clean clone, 8 cores). Every figure comes from the extracted
+core (capacitance only) with the schematic input switches, at the corners tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C); the offsets
+come from 20 fixed-seed mismatch samples at each corner.
 
 | Row | Specification | Worst figure | Where |
 |---|---|---|---|
 | Wrong decisions after calibration | 0 | 0 | every corner |
 | Clocks from enable to READY | at most 32 | 22 | every corner |
 | Wrong 5 mV decisions at the second edge after power-down | 0 | 0 | every corner |
-| Offset after calibration | within +-4 mV | -2.20 to +2.24 mV | ff_hot, 60 samples |
-| Offset after calibration (stretch) | within +-2 mV | 4 of 60 samples outside, worst 2.24 mV | 1 at tt, 1 at ss_cold, 2 at ff_hot |
-| Offset before calibration (reported) | none | -5.5 to +7.3 mV | 60 samples |
-| Trim range, smaller sign | at least 25 mV | 31.2 mV | ss_cold |
-| Trim step, mean (reported) | none | 2.08 to 3.23 mV | ss_cold to ff_hot |
-| Delay, clock edge to OUT, 5 mV | at most 2.2 ns | 1.14 ns | ss_cold |
-| Active power, 200 MHz, worst trim code | at most 120 uW | 105.1 uW | tt, code +15 |
-| Power-down current | at most 100 nA | 4.3 nA | ff_hot |
-| Input-referred noise, estimate from .noise (stretch) | below 600 uV | 341 uV | ff_hot |
+| Offset after calibration | within +-4 mV | -1.04 to +2.59 mV | ss_cold, 60 samples |
+| Offset after calibration (stretch) | within +-2 mV | 8 of 60 samples outside, worst 2.59 mV | 6 at ss_cold, 2 at ff_hot |
+| Offset before calibration (reported) | none | -10.3 to +9.6 mV | 60 samples |
+| Trim range, smaller sign | at least 25 mV | 26.5 mV | ss_cold |
+| Trim step, mean (reported) | none | 1.77 to 2.66 mV | ss_cold to ff_hot |
+| Delay, clock edge to OUT, 5 mV | at most 2.2 ns | 2.10 ns | ss_cold |
+| Active power, 200 MHz, worst trim code | at most 120 uW | 119.0 uW | tt, worse of codes +15 and -15 |
+| Power-down current | at most 100 nA | 4.8 nA | ff_hot |
+| Input-referred noise, estimate from .noise of stage 1 (stretch) | below 600 uV | 341 uV | ff_hot, schematic stage 1 |
 | Wrong decisions at 55% duty (project row) | 0 | 0 | every corner |
-| Input switch on-resistance (project row) | at most 5 kohm | 1.03 kohm | ss_cold |
+| Input switch on-resistance (project row) | at most 5 kohm | 1.03 kohm | ss_cold, schematic switches |
+| Input pin capacitance, 10 MHz (reported) | none | 160.4 fF | ff_hot, evaluation |
+| Kick on one input pin through 1 kohm (reported) | none | 68.4 mV | ff_hot |
+| Kick across the pins (reported) | none | 2.3 mV | ff_hot |
+| Trip shift with INN through 10 ohm (reported) | none | 13.8 mV | ff_hot |
 
-The power row moved from code 0 to codes +15 and -15, which draw the most.
-Its figure comes from the spec run of the clean copy that `signoff run
-signoff/ember_latch.toml --only faults -j 3` makes, on the schematic, and
-that run gave the other figures of the table again.
+The following table gives the drawn core's own figures, from `signoff run
+signoff/el_core.toml` in the same run (extracted core alone, driven through
+the schematic input switches and a kit clock buffer).
 
-The model row, the controller's bench, reset test and flow rows, the drawn
-core and three of the four planted faults are not built yet. They are listed,
-with their reasons, in signoff/pending, which CI prints, so the verdict is
-SIGNOFF OPEN.
-The design notes (doc/design_notes.rst) record the CPU time of each bench and
-of CI, and the review of the plan is in doc/design_review.rst.
+| Figure | Limit | Value | Where |
+|---|---|---|---|
+| core_delay, CLK to OUT at 5 mV | at most 2.2 ns | 2.10 ns | ss_cold (1.39 ns at tt, 1.16 ns at ff_hot) |
+| DRC, KLayout deck and Magic's full rules | 0 errors | 0 | |
+| LVS against ip/el_core.spice | match | match | |
+| Area, el_core.area_um2 | none | 1532 um^2 | 40.3 by 38.1 um |
+| Wiring capacitance, el_core.wiring_fF | none | 187.9 fF | capacitance only |
+| Planted layout fault half_unit_steering | caught | caught by lvs | |
+
+The power and delay rows hold with little margin (0.8% and 4.5%), and the
+trim range at ss_cold by 1.5 mV. The noise row simulates the schematic of
+stage 1 alone, as its bench instances el_preamp, and the switch row the
+schematic switches. The planted circuit fault trim_bit3_weight is caught by
+trim_range in the same run. The design notes give the reasons and the
+options tried (doc/design_notes.rst, sections 2.10 to 2.13). The input pins'
+capacitance, their kick and the shift of the trip point with unequal source
+impedances are reported without a limit; their reduction needs a change of
+stage 1, which is not made yet.
+
+The picture below shows the drawn core (doc/el_core_layout.png, made by `make
+plot` with layout/plot_layout.py from the GDS): stage 1 with the mirrored
+trim banks and decoders at the bottom, stages 2 and 3 on the centre line
+above it and the clock gate on their right.
+
+![Drawn core](doc/el_core_layout.png)
+
+The model row, the controller's bench, reset test and flow rows, the drift
+bench, the circuit fault that must move a figure of the model, the logic
+fault and the datasheet are not built yet. They are listed, with their
+reasons, in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN.
+The design notes record the corner crossings (run on the schematic core),
+the CPU time of each bench and of CI, and the review of the plan and of the
+first cut is in doc/design_review.rst.
 
 ## 4. Set-up
 
 The tools come with the machine image: ngspice 45 with XSPICE, Icarus
-Verilog, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. From a
+Verilog, KLayout's Python module (`$PYTHON_EXE`; .ci/run installs the klayout
+package from PyPI where it is missing), Magic and Netgen, the SKY130 PDK under
+`$PDK_ROOT` and the `signoff` command, which the project requires. From a
 clean clone:
 
 ```
-make build    # compiles the controller for co-simulation
-make test     # own tests, signoff run on each configuration, open items
+make build      # compiles the controller for co-simulation, draws build/gds/el_core.gds
+make test       # own tests, signoff run on each configuration, open items
+make plot       # redraws doc/el_core_layout.png from the GDS
+make crossings  # shortest bench of each block at the crossings of the ranges (not in CI)
 ```
 
 `make demo` runs the whole circuit at tt once and prints the clocks to READY,
