@@ -488,8 +488,11 @@ on 3 cores. The following table gives every figure.
      - 100 nA
      - 0
 
-Every block meets its row at every crossing, so no case was added to the
-sign-off configuration. The function bench judged 16 decisions at each
+These figures were made before the core was drawn, when the configuration
+simulated the schematic core. It now simulates the drawn core, like
+signoff/ember_latch.toml, and has not been run since, so the crossings of
+the extracted core are not recorded. Every block meets its row at every
+crossing, so no case was added to the sign-off configuration. The function bench judged 16 decisions at each
 crossing, with READY at 22 clocks and code 0. The switch resistance at
 sf_cold_low (1.32 kohm) is above that of ss_cold (1.03 kohm), and the trim
 range at fs_cold_low (32.6 mV) is close to that of ss_cold (31.2 mV), so
