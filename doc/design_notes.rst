@@ -10,14 +10,14 @@ tail of 1/0.5 under an nfet_01v8_lvt input pair of 12/0.5 a side, drawn as
 two two-finger devices a side for a common-centroid quad, with pfet_01v8
 0.8/0.15 precharge devices on D+ and D-. The low-threshold pair keeps
 overdrive at ss_cold, and its area sets the matching. Stage 2 (el_latch) is a
-cross-coupled latch with a 1.5/0.2 PMOS tail gated by CLKB_I and 0.42/0.15
+cross-coupled latch with a 1/0.2 PMOS tail gated by CLKB_I and 1/0.15
 reset devices driven by D+ and D-. Stage 3 (el_srlatch) is a NAND latch whose
 input devices have their gates on one stage 2 output and their sources on the
 other, so an input trips only when its side leads by about a threshold voltage
 and a stage 2 that has not resolved leaves OUT as it was. The clock gate
 (el_clkgate) latches the enable while CLK is low and forms CLK_I as a NOR of
 the inverted clock and the inverted enable. CLKB_I is the inverse of CLK_I
-through a long pull-down (0.42/1), so the stage 2 tail opens only as D+ and
+through a long pull-down (0.42/1.5), so the stage 2 tail opens only as D+ and
 D- begin to fall.
 
 The trim bank (el_trim) has a bank of 15 unit MOS capacitors (nfet_01v8
