@@ -215,6 +215,19 @@ old condition cannot stop the run again, and each read still checks the
 time at which the transient stopped. The copy of sample 1 then gave a trip
 point, and the known-answer tests of the search pass.
 
+2.14 Input capacitance bench named a schematic net
+--------------------------------------------------
+
+The input_cap bench set the clock gate's enable node with a nodeset on
+v(xmacro.xcore.xgate.en), the schematic's name. On the extracted core that
+net is xgate_en, and signoff does not rename nets in a nodeset, so every run
+stopped with an ngspice error and the row printed no value. Without the
+nodeset the operating point left the gate disabled at ss_cold, which the
+deck's own check reported. The nodeset now names the extracted net, and
+`signoff sim signoff/ember_latch.toml input_cap` gave 159.5, 140.3 and
+160.4 fF at tt, ss_cold and ff_hot. A run with --schematic now stops with
+an ngspice error instead.
+
 3. Open points of the first cut
 ===============================
 
