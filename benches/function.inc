@@ -60,11 +60,17 @@ if judged < 16
   let errors = errors + 16 - judged
 end
 
+* Slowest and fastest decision from E1 on, for the controller's input delay
+let first_edge = 4
+.include decision_times.inc
+
 * Trim code after calibration, printed for the record
 let code = 0
 .include read_code.inc
 print code
 print judged
 print ready_cycles
+print decision_max_ns
+print decision_min_ns
 print errors
 .endc

@@ -181,6 +181,41 @@ def check_input_cap_disabled(folder):
         return "a gated clock stuck low was not reported as an error"
     return ""
 
+
+def decision_case(delay_a, delay_b):
+    text = (CASES / "decision_known.sp").read_text()
+    return text.replace(".param delay_a=1.5n delay_b=0.8n", f".param delay_a={delay_a} delay_b={delay_b}")
+
+
+def check_decisions(delay_a, delay_b, slowest, fastest):
+    def check(folder):
+        output = run_deck(decision_case(delay_a, delay_b), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        found = (figure(output, "decision_max_ns"), figure(output, "decision_min_ns"), figure(output, "timed"))
+        if abs(found[0] - slowest) > 0.01 or abs(found[1] - fastest) > 0.01 or found[2] != 4:
+            return f"slowest {found[0]:.3f} ns, fastest {found[1]:.3f} ns, {found[2]:g} timed; " \
+                   f"expected {slowest} ns, {fastest} ns and 4"
+        return ""
+    return check
+
+
+def check_decisions_without_change(folder):
+    text = re.sub(r"(?ms)^vout .*?\n(?=rload)", "vout      out     0  0\n", decision_case("1.5n", "0.8n"))
+    output = run_deck(text, folder)
+    if "Error: no decision moved OUT" not in output:
+        return "an OUT that never moved was not reported as an error"
+    return ""
+
+
+def check_decisions_without_out(folder):
+    text = re.sub(r"(?ms)^vout .*?\n(?=rload)", "", decision_case("1.5n", "0.8n"))
+    text = text.replace("rload     out", "rload     other")
+    output = run_deck(text, folder)
+    if not has_error(output):
+        return "a missing OUT node did not stop the decision timing"
+    return ""
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -197,6 +232,11 @@ TESTS = {
     "input capacitance finds 130 fF on INN": check_input_cap("100f", "130f"),
     "input capacitance finds 130 fF on INP": check_input_cap("130f", "100f"),
     "input capacitance fails with the gated clock low": check_input_cap_disabled,
+    "decision timing finds 3.35 ns after 0.8 ns": check_decisions("1.5n", "0.8n", 3.35, 0.8),
+    "decision timing finds 3.6 ns before 0.8 ns": check_decisions("3.6n", "0.8n", 3.6, 0.8),
+    "decision timing finds 0.6 ns as the first decision": check_decisions("0.6n", "1.5n", 3.35, 0.6),
+    "decision timing fails when OUT never moves": check_decisions_without_change,
+    "decision timing fails without OUT": check_decisions_without_out,
 }
 
 
