@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build demo test unit plot crossings clean
+.PHONY: all build demo test unit plot crossings drift common-mode clean
 
 all: build
 
@@ -65,6 +65,18 @@ unit: build
 # The crossings configuration includes no locked limits, so only its rows run.
 crossings: build
 	$(SIGNOFF) run crossings/ember_latch_crossings.toml --only spec -j $(JOBS)
+
+# -----------------------------------------------------------------------------
+# Sweeps too long for CI, recorded in the datasheet
+# -----------------------------------------------------------------------------
+
+# Calibrates at ss_cold and ff_hot and measures at the far temperature and
+# supply with the kept code, 20 samples each.
+drift: build
+	$(SIGNOFF) run sweeps/ember_latch_drift.toml --only spec -j $(JOBS)
+
+common-mode: build
+	$(SIGNOFF) run sweeps/ember_latch_common_mode.toml --only spec -j $(JOBS)
 
 clean:
 	rm -rf build

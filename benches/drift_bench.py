@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# =============================================================================
+# drift_bench.py  Trimmed trip point away from the calibration corner
+# =============================================================================
+import os
+import sys
+
+from command_deck import ROOT, assemble, figures, inline, run
+
+BENCHES = ROOT / "benches"
+TEMPERATURE_STEPS = 5
+MATCH_MV = 0.25
+
+
+def body(path):
+    """A bench deck without its title line and its .end."""
+    lines = inline(path).splitlines()[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+
+
+def calibrate():
+    """The controller's code after calibration, power-down and wake, and the trip point there."""
+    output = run(assemble("EMBER-LATCH drift, calibration", body(BENCHES / "calibrate.sp")), "calibrate")
+    return int(round(figures(output, "code_after")[-1])), figures(output, "offset_mv")[-1]
+
+
+def held_pins(code):
+    """The controller's pin drivers, fed from fixed levels that hold the code."""
+    drivers = [line for line in (BENCHES / "controller.inc").read_text().splitlines()
+               if line.startswith("xdrv_")]
+    magnitude = abs(code)
+    levels = {"pd": 0, "cal": 0, "s": int(code > 0), "m3": magnitude >> 3 & 1, "m2": magnitude >> 2 & 1,
+              "m1": magnitude >> 1 & 1, "m0": magnitude & 1, "ready": 1}
+    sources = [f"vhold_{name:6s} ctl_{name}_a  0  {{{level}*vdd}}" for name, level in levels.items()]
+    return "\n".join(["* Code held at the controller's drivers"] + sources + drivers)
+
+
+def measure(code, points):
+    """Trip point at the held code at each (temperature, supply) point."""
+    search = inline(BENCHES / "trip_search.inc")
+    lines = [inline(BENCHES / "fixture.inc"), held_pins(code), inline(BENCHES / "search_input.inc"),
+             ".param period=5n duty=0.45 t_first=2n pulses=32 vcm=0.9",
+             ".save v(out) v(vdda)", ".control", "let trip = 0", "let t_search = 0"]
+    for temperature, supply in points:
+        lines += [f"alterparam vdd = {supply}", "reset", f"option temp = {temperature}",
+                  "let t_search = 10e-9", "delete all", "stop when time > $&t_search",
+                  "tran 20p 150.5n", search, "delete all", "resume",
+                  "let trip_mv = trip * 1e3", "print trip_mv"]
+    lines.append(".endc")
+    output = run(assemble("EMBER-LATCH drift, held code", "\n".join(lines)), "held")
+    found = figures(output, "trip_mv")
+    if len(found) != len(points):
+        raise RuntimeError(f"{len(found)} trip points for {len(points)} conditions")
+    return found
+
+
+def main():
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    far_temperature = float(os.environ["SIGNOFF_T_FAR"])
+    far_supply = float(os.environ["SIGNOFF_V_FAR"])
+
+    steps = [temperature + (far_temperature - temperature) * k / TEMPERATURE_STEPS
+             for k in range(1, TEMPERATURE_STEPS + 1)]
+    points = [(temperature, supply)] + [(step, supply) for step in steps]
+    points += [(temperature, far_supply), (far_temperature, far_supply)]
+    labels = ["corner"] + [f"temp_{k}" for k in range(1, TEMPERATURE_STEPS + 1)] + ["supply", "both"]
+
+    code, trip_calibrated = calibrate()
+    trips = measure(code, points)
+
+    # The held code at the corner must give the trip point that the
+    # controller's own run gave, or the two decks drew different mismatch.
+    if abs(trips[0] - trip_calibrated) > MATCH_MV:
+        print(f"Error: held code gives {trips[0]:.3f} mV at the corner, calibration gave {trip_calibrated:.3f} mV")
+        return 1
+
+    print(f"code = {code}")
+    print(f"trip_calibrated_mv = {trip_calibrated:.4f}")
+    for label, (point_temperature, point_supply), trip in zip(labels, points, trips):
+        print(f"# {label}: {point_temperature:g} C, {point_supply:g} V")
+        print(f"residual_{label}_mv = {trip:.4f}")
+    print(f"residual_mv = {max(abs(trip) for trip in trips[1:]):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (KeyError, RuntimeError, ValueError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
