@@ -216,6 +216,52 @@ def check_decisions_without_out(folder):
         return "a missing OUT node did not stop the decision timing"
     return ""
 
+
+sys.path.insert(0, str(ROOT / "benches"))
+import command_deck  # noqa: E402
+import drift_bench  # noqa: E402
+
+DRIFT_LABELS = ["corner", "temp_1", "both"]
+DRIFT_POINTS = [(-40, 1.62), (85, 1.62), (85, 1.98)]
+
+
+def check_drift(trips, worst):
+    def check(folder):
+        lines = drift_bench.summary(DRIFT_LABELS, DRIFT_POINTS, trips, trips[0] + 0.1)
+        found = figure("\n".join(lines), "residual_mv")
+        if abs(found - worst) > 1e-6:
+            return f"largest residual {found} mV, expected {worst} mV"
+        return ""
+    return check
+
+
+def check_drift_mismatch(folder):
+    try:
+        drift_bench.summary(DRIFT_LABELS, DRIFT_POINTS, [1.0, 2.0, 3.0], 1.5)
+    except ValueError:
+        return ""
+    return "a held code that missed the calibrated trip point by 0.5 mV was accepted"
+
+
+def check_drift_short(folder):
+    try:
+        drift_bench.summary(DRIFT_LABELS, DRIFT_POINTS, [1.0, 2.0], 1.0)
+    except ValueError:
+        return ""
+    return "two trip points for three conditions were accepted"
+
+
+def check_printed(folder):
+    output = "trip_mv = -1.25\nother = 3\ntrip_mv = 2.5e-1\n"
+    found = command_deck.figures(output, "trip_mv")
+    if found != [-1.25, 0.25]:
+        return f"read {found}, expected [-1.25, 0.25]"
+    try:
+        command_deck.figures("trip_mv = n/a\n", "trip_mv")
+    except RuntimeError:
+        return ""
+    return "a figure that is not a number was read"
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -237,6 +283,11 @@ TESTS = {
     "decision timing finds 0.6 ns as the first decision": check_decisions("0.6n", "1.5n", 3.35, 0.6),
     "decision timing fails when OUT never moves": check_decisions_without_change,
     "decision timing fails without OUT": check_decisions_without_out,
+    "drift takes -3 mV over +2 mV, away from the corner": check_drift([9.0, -3.0, 2.0], 3.0),
+    "drift takes +3 mV over -2 mV, in the other order": check_drift([-9.0, -2.0, 3.0], 3.0),
+    "drift fails when the held code misses the calibration": check_drift_mismatch,
+    "drift fails with a trip point missing": check_drift_short,
+    "printed figures are read in order and a garbled one fails": check_printed,
 }
 
 
