@@ -739,3 +739,80 @@ about 25 s. The verdicts were SIGNOFF PASS for el_core and SIGNOFF OPEN for
 ember_latch, with only the rows of signoff/pending open. The CPU time is
 close to the aim of 160 core-minutes, so a 2-core machine needs about 80
 minutes, inside CI's limit of two hours but past the 30-minute aim.
+
+11. Input common-mode range
+===========================
+
+The specification fixes the input common mode at 0.9 V. The range around it
+was measured once with `make common-mode JOBS=2`, which runs `signoff run
+sweeps/ember_latch_common_mode.toml --only spec -j 2` (extracted core,
+schematic switches, nominal devices, code 0, 776 s of wall time on 2 cores).
+It runs the delay bench, which decides +5 mV and -5 mV, and the offset_raw
+bench at each common mode. A delay that is not measured means that one of
+the two 5 mV decisions was wrong or did not resolve. The configuration lies
+outside signoff/, so CI does not run it; its verdict was SIGNOFF FAIL, from
+the runs that gave no delay. The following table gives the delay in ns, with
+"none" where no delay was measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode (V)
+     - 0.55
+     - 0.6
+     - 0.65
+     - 0.7
+     - 0.8
+     - 0.9
+     - 1.0
+     - 1.1
+     - 1.2
+     - 1.3 to 1.7
+   * - tt
+     - none
+     - none
+     - 2.11
+     - 1.81
+     - 1.51
+     - 1.38
+     - 1.32
+     - 1.30
+     - 1.29
+     - 1.30 to 1.39
+   * - ss_cold
+     - none
+     - none
+     - none
+     - 2.53
+     - 2.11
+     - 2.10
+     - 2.30
+     - 2.80
+     - none
+     - none
+   * - ff_hot
+     - none
+     - 2.11
+     - 1.77
+     - 1.55
+     - 1.29
+     - 1.15
+     - 1.07
+     - 1.02
+     - 0.99
+     - 0.97 to 1.02
+
+The untrimmed offset of the nominal devices stays within 0.35 mV from 0.65 V
+to 1.7 V at tt and from 0.6 V to 1.7 V at ff_hot. At ss_cold it is 0.4 to
+1.9 mV from 0.7 V to 1.1 V and then grows to 7.2 mV at 1.2 V and 36 mV at
+1.5 V, which is why the 5 mV decisions fail there. Below 0.65 V the pair has
+too little overdrive at ss_cold (offset 11.6 mV at 0.65 V and no trip point
+within 80 mV at 0.55 V). The growth at high common mode at ss_cold was not
+investigated further, and the benches that calibrate were not run away from
+0.9 V.
+
+The delay row therefore holds at every corner from 0.8 V to 0.9 V, and 5 mV
+decisions at code 0 are right at every corner from 0.7 V to 1.1 V. These are
+the points that were run; the range between them was not swept more finely.
+The review's first estimate (0.64 V to 1.6 V) was made on the schematic of
+the first cut, before the drawn core and the present sizes.
