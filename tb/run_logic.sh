@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# =============================================================================
+# run_logic.sh  Self-checking bench of the calibration controller
+# =============================================================================
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+work="${SIGNOFF_DIR:-$(mktemp -d)}"
+
+iverilog -g2012 -o "$work/el_cal_tb.vvp" \
+  tb/el_cal_tb.sv tb/el_cal_rig.sv rtl/el_cal.sv model/el_comparator.sv
+vvp -n "$work/el_cal_tb.vvp" | tee "$work/el_cal_tb.log"
+
+if ! grep -q '^failures = [0-9]' "$work/el_cal_tb.log"; then
+  echo "error: the bench printed no failure count" >&2
+  exit 1
+fi
