@@ -181,6 +181,30 @@ def check_input_cap_disabled(folder):
         return "a gated clock stuck low was not reported as an error"
     return ""
 
+def run_reset(source, folder):
+    """The reset test of tb/run_reset.sh on a given controller source."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(["bash", str(ROOT / "tb" / "run_reset.sh"), str(source)], capture_output=True,
+                          text=True, cwd=ROOT, env=environment, timeout=120)
+
+
+def check_reset_counts_unknown(folder):
+    done = run_reset(CASES / "el_cal_unknown.sv", folder)
+    if done.returncode != 0:
+        return f"the reset test stopped with exit code {done.returncode}"
+    checks, unknown = figure(done.stdout, "reset_checks"), figure(done.stdout, "unknown_outputs")
+    if checks < 10 or unknown != 2 * checks:
+        return f"counted {unknown:g} unknown bits in {checks:g} checks, expected two a check"
+    return ""
+
+
+def check_reset_without_source(folder):
+    done = run_reset(folder / "missing.sv", folder)
+    if done.returncode == 0:
+        return "a missing controller source did not fail the reset test"
+    return ""
+
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -197,6 +221,8 @@ TESTS = {
     "input capacitance finds 130 fF on INN": check_input_cap("100f", "130f"),
     "input capacitance finds 130 fF on INP": check_input_cap("130f", "100f"),
     "input capacitance fails with the gated clock low": check_input_cap_disabled,
+    "reset test counts an X and a Z output at every check": check_reset_counts_unknown,
+    "reset test fails without a controller source": check_reset_without_source,
 }
 
 
