@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build demo test unit plot crossings clean
+.PHONY: all build demo logic test unit plot crossings clean
 
 all: build
 
@@ -40,6 +40,14 @@ plot: build/gds/el_core.gds
 demo: build
 	$(SIGNOFF) sim signoff/ember_latch.toml function --corner tt --out build/demo > build/demo.log 2>&1 || (cat build/demo.log; exit 1)
 	@grep -h -E "^(ready_cycles|code|judged|errors) |^decision at" build/demo/spec/function/tt/run.log
+
+# -----------------------------------------------------------------------------
+# Controller bench and reset test in Icarus
+# -----------------------------------------------------------------------------
+
+logic:
+	$(SIGNOFF) sim signoff/ember_latch.toml logic
+	$(SIGNOFF) sim signoff/ember_latch.toml reset
 
 # -----------------------------------------------------------------------------
 # Test: own tests, sign-off of every configuration, open items
