@@ -535,6 +535,17 @@ half units of both banks would then switch together and the search would
 truncate instead of round. It is a slip of this core's decoder, and lvs must
 fail.
 
+The logic fault vote_from_last_decision
+(tests/faults/vote_from_last_decision.patch) makes the sign test and every
+magnitude bit of rtl/el_cal.sv take the last of their three decisions
+instead of the majority. The model decides without noise, so the three
+decisions agree and only the case that disturbs the third vote of each bit
+(section 11) sees the slip. On a scratch copy with the patch applied,
+`bash tb/run_logic.sh` printed failures = 80 against 79 without it, with
+majority_vote_3_disturbed ending at code -15 instead of +7. Because the
+row logic_bench already misses without the fault, signoff cannot count the
+fault as caught until the row is met.
+
 9. Drawn core
 =============
 
@@ -739,3 +750,201 @@ about 25 s. The verdicts were SIGNOFF PASS for el_core and SIGNOFF OPEN for
 ember_latch, with only the rows of signoff/pending open. The CPU time is
 close to the aim of 160 core-minutes, so a 2-core machine needs about 80
 minutes, inside CI's limit of two hours but past the 30-minute aim.
+
+11. Calibration controller bench
+================================
+
+The controller is checked in Icarus against the real-number model
+(model/el_comparator.sv) by tb/el_cal_tb.sv. Each case has its own rig
+(tb/el_cal_rig.sv) with one controller, one model, a 200 MHz clock at 45%
+duty that can be stopped low, and the checks. The controller's outputs
+reach the model through 0.3 ns delays, as in the co-simulation, and the
+model's OUT returns as comp through 20 ps. The bench prints one line for
+each case and `failures = N`, the number of failed checks, which is the
+figure of the row logic_bench. The command bench logic runs it through
+`bash tb/run_logic.sh`, which compiles into $SIGNOFF_DIR and fails when
+compiling or running fails or no count is printed.
+
+11.1 Parameter sets
+-------------------
+
+The following table gives the model's parameter sets. The delays at 5 mV
+are near those of the drawn core (2.10, 1.38 and 1.15 ns in the delay row).
+The unresolved band is the overdrive at which the model's delay equals the
+2.25 ns high phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - TRIM_STEP
+     - TRIM_COMPRESSION
+     - T0
+     - TAU
+     - Delay at 5 mV
+     - Unresolved band
+   * - ss
+     - 1.8 mV
+     - 0.022
+     - 1.00 ns
+     - 0.20 ns
+     - 2.06 ns
+     - 1.93 mV
+   * - tt
+     - 2.2 mV
+     - 0.020
+     - 0.70 ns
+     - 0.14 ns
+     - 1.44 ns
+     - 0.016 mV
+   * - ff
+     - 2.7 mV
+     - 0.018
+     - 0.55 ns
+     - 0.11 ns
+     - 1.13 ns
+     - below 0.001 mV
+
+11.2 Checks
+-----------
+
+After each calibration the residual trip point is computed from the
+model's law at the final code with CAL low. It must lie within half the
+larger of the two steps beside the final magnitude, plus 0.05 mV. An offset
+beyond the trim range by more than that must end at code +15 or -15 with
+the sign that moves the trip point toward zero. The code must also equal
+the result of the search of the architecture applied to the model's law
+without an unresolved band. Where a trial meets exactly zero overdrive,
+either result is accepted, because OUT then holds.
+
+READY must rise at E21, the 22nd edge that samples en high (E0 to E21),
+which is what the function bench prints as ready_cycles. Every full
+calibration is held to this. Before each edge of a calibration the input is
+set to 40 mV against the value that OUT holds, so a capture of a stale
+decision with READY high is wrong. A monitor in each rig checks every
+capture with READY high: the decision of the edge before must have been
+made with the clock gate open, CAL low and no pin change since, and OUT
+must have the sign of the model's law, or be unchanged where the model's
+delay exceeds the high phase.
+
+11.3 Cases and results
+----------------------
+
+The following table gives the cases and the failed checks of `signoff sim
+signoff/ember_latch.toml logic`, which ran the bench on the model and the
+RTL of this commit (no transistors) in 4.4 s. The bench ran 1385 checks in
+173 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it does
+     - Failed checks
+   * - sweep_ss, sweep_ff
+     - Offsets of -32 to +32 mV, 1 mV apart, at the ss and ff sets, then
+       four decisions of 5 mV
+     - 68 of 455 (34 cases), 2 of 455
+   * - zero_offset, exact_three_steps
+     - Offset 0 and exactly three steps (tt), so the trimmed residual is 0;
+       zero inputs after READY leave OUT unchanged
+     - 0
+   * - zero_at_sign_test, zero_at_m0_trial
+     - Zero overdrive at the sign test (tt) and at the TRIM_M0 trial (ff)
+     - 0
+   * - under_one_step_ff, under_one_step_ss
+     - 0.1 mV under one step, both signs
+     - 0 (ff), 4 (ss)
+   * - ready_after_calibration
+     - READY at E21, first capture with READY high against a stale OUT
+     - 0
+   * - wake_tt, wake_ss
+     - en low, clock stopped for 200 ns, en high: code kept, no search,
+       READY low at the captures of E1 and E2 and high at E3, and the E2
+       decision opposite to the last one before power-down
+     - 0, 2
+   * - recal_renews_code, recal_renews_code_ff
+     - recal during power-down clears the valid flag, and the next en runs a
+       full search with READY at E21
+     - 0, 1
+   * - en_low_at_e1 to en_low_at_e20
+     - en seen low at each edge of a search: pd high, cal and READY low,
+       code 0, valid flag clear, then a full search
+     - 0
+   * - en_low_at_e21
+     - en seen low after the final code: code and valid flag kept, READY at
+       E2 of the next wake
+     - 0
+   * - reset_in_search, reset_in_decisions
+     - rst_n asserted in the low and in the high phase: every output at its
+       reset value with no clock edge, then a full calibration
+     - 0
+   * - decisions_ss, decisions_ff
+     - 32 decisions of +-5 mV, alternating and in runs of three
+     - 2, 0
+   * - majority_vote_1 to majority_vote_3
+     - The first, second or third decision of every vote inverted on comp:
+       the code is unchanged
+     - 0
+
+Every case of the controller's own sequence passes, and no fault of
+rtl/el_cal.sv was found, so the RTL is unchanged. The following table gives
+the count of scratch copies of the RTL, each with one slip, run with the
+same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - failures
+     - Cases that newly miss
+   * - READY raised without the pd term
+     - 85
+     - wake_tt, en_low_at_e21
+   * - Code kept when en falls in a search
+     - 95
+     - en_low_at_e5 to en_low_at_e20
+   * - Reset synchronous to the clock
+     - 87
+     - the four reset cases
+   * - Vote from the last decision alone (the logic fault)
+     - 80
+     - majority_vote_3_disturbed
+
+The 79 failed checks have two causes, both in the search on the model and
+not in the controller.
+
+- With the ss set, OUT is unchanged for overdrives below 1.93 mV, about one
+  step. A trial inside that band repeats the decision before it, so the
+  code can end one or two steps off. The residual of the ss sweep reaches
+  +-2.30 mV inside the trim range, against bounds of 0.57 to 0.93 mV. This
+  gives 76 of the failed checks (the ss sweep, under_one_step_ss,
+  decisions_ss and wake_ss). The residual budget of the architecture
+  allows 0.4 mV for the band. A scratch run of the bench with the ss set
+  given the tt set's T0 and TAU kept the ss sweep within +-0.76 mV. The
+  drawn core leaves 0.15 ns between its 2.10 ns delay at ss_cold and the
+  high phase, so a band of about 1 to 2 mV is to be expected there for TAU
+  of 0.1 to 0.2 ns.
+- The half unit sits on the bank that TRIM_S does not select, where its
+  shift is not compressed (0.495 TRIM_STEP), while the step near code 15
+  is about 0.6 TRIM_STEP. A trial is kept while the residual is below the
+  half unit's shift, so at high codes the search keeps a code whose
+  residual is larger than that of the code below. This gives 3 failed
+  checks at the ff set (1.19 mV against 0.92 mV at +-29 mV, 1.28 mV against
+  1.10 mV at -17.6 mV). The residual stays below the half unit's shift
+  (1.34 mV at the ff set).
+
+11.4 Reset test
+---------------
+
+tb/el_cal_reset_tb.sv holds rst_n low from time zero and takes the clock
+through X, 0 and 1, and en, recal and comp through every combination of X,
+0 and 1 with one clock cycle each. It counts every bit of pd, cal, trim and
+ready that is X or Z, 1 ns after each change. `signoff sim
+signoff/ember_latch.toml reset` gave unknown_outputs = 0 in 90 checks (row
+logic_reset). The command bench reset runs `bash tb/run_reset.sh`, which
+fails when compiling or running fails or no count is printed. Two
+known-answer tests in tests/run_tests.py run it on a stand-in controller
+(tests/cases/el_cal_unknown.sv) with ready undriven and trim[0] floating,
+where it must count 180 (two bits in each of 90 checks), and on a missing
+source, where it must fail.

@@ -46,9 +46,11 @@ The following table lists the findings on the plan.
      - Unit sized from the end points at ss_cold; a half unit on the
        unselected bank while CAL is high makes the search round.
      - ``trim_range`` at three corners; ``calibrate`` over 20 samples at
-       three corners. The controller bench case with an offset just under
-       one step is not built yet.
-     - passes; controller case open (pending)
+       three corners; controller bench cases 0.1 mV under one step
+       (logic_bench)
+     - passes on transistors; the controller cases pass at the ff set and
+       miss at the ss set, whose unresolved band is about one step (design
+       notes, section 11)
    * - R3
      - On wake READY rose at E1, but the clock gate first fires at E2, so the
        capture at E2 saw READY high with the decision from before
@@ -74,8 +76,10 @@ The following table lists the findings on the plan.
        reaches.
      - Risks logic_bench
      - A decision whose delay exceeds the high phase leaves out unchanged.
-     - Model and controller bench, not built yet
-     - open (pending)
+     - Controller bench cases with zero offset, three exact steps and zero
+       overdrive at the sign test and at a trial (logic_bench); the model
+       bench is not built yet
+     - controller cases pass; model bench open (pending)
    * - R6
      - Inputs below about 0.4 mV do not resolve at ss_cold before the falling
        edge, and LP and LN then sit near stage 3's threshold, so OUT is set
@@ -119,9 +123,9 @@ The following table lists the findings on the plan.
      - A runt is allowed only while reset is asserted (READY low); the
        co-simulation has a 0.3 ns output delay and every bridge explicit
        delays.
-     - Controller bench with reset during calibration and decisions, not
-       built yet
-     - open (pending)
+     - Controller bench with rst_n asserted in both clock phases during
+       calibration and during decisions (logic_bench)
+     - passes
 
 3. Findings of the second review
 ================================

@@ -110,10 +110,17 @@ above it and the clock gate on their right.
 
 ![Drawn core](doc/el_core_layout.png)
 
-The model row, the controller's bench, reset test and flow rows, the drift
-bench, the circuit fault that must move a figure of the model, the logic
-fault and the datasheet are not built yet. They are listed, with their
-reasons, in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN.
+The controller's bench, its reset test and the logic fault are built and
+run in Icarus around the real-number model (`make logic`). The reset test
+finds no unknown output. The bench finds no fault in the controller's
+sequence but misses its row with 79 failed checks, because at the ss_cold
+parameter set the model leaves decisions below about 1.9 mV unresolved and
+the search then ends up to 2.3 mV off, and because the half unit is more
+than half a step at high codes (doc/design_notes.rst, section 11). The
+model row, the flow rows, the drift bench, the circuit fault that must move
+a figure of the model and the datasheet are not built yet. These items are
+listed, with their reasons, in signoff/pending, which CI prints, so the
+verdict is SIGNOFF OPEN.
 The design notes record the corner crossings (run on the schematic core),
 the CPU time of each bench and of CI, and the review of the plan and of the
 first cut is in doc/design_review.rst.
