@@ -12,12 +12,12 @@ module el_cal_rig #(
   parameter real TAU              = 0.14
 );
 
-  localparam real PERIOD       = 5.0;    // ns, 200 MHz
-  localparam real HIGH         = 2.25;   // ns, 45% duty
-  localparam real OUTPUT_DELAY = 0.3;    // ns, as the co-simulation bridges
-  localparam real COMP_DELAY   = 0.02;   // ns, input bridge
-  localparam real MARGIN       = 0.05e-3;
-  localparam real VCM          = 0.9;
+  localparam real PERIOD       = 5.0;      // ns, 200 MHz
+  localparam real HIGH         = 2.25;     // ns, 45% duty
+  localparam real OUTPUT_DELAY = 0.3;      // ns, as the co-simulation bridges
+  localparam real COMP_DELAY   = 0.02;     // ns, input bridge
+  localparam real MARGIN       = 0.05e-3;  // V, on half the local step
+  localparam real VCM          = 0.9;      // V
   localparam int  READY_EDGE   = 21;
   localparam int  EDGE_LIMIT   = 60;
 
@@ -416,7 +416,7 @@ module el_cal_rig #(
     calibrate(code, ready_edge);
     judge_code(code, residual);
     check(judged == 1, $sformatf("%0d decisions judged at READY, expected 1", judged));
-    end_case(name, $sformatf("READY at E%0d, the %0d. edge with en high", ready_edge, ready_edge + 1));
+    end_case(name, $sformatf("READY at E%0d, %0d edges with en high", ready_edge, ready_edge + 1));
   endtask
 
   // Power-down with the clock stopped low, then a wake whose first decision
