@@ -542,9 +542,12 @@ instead of the majority. The model decides without noise, so the three
 decisions agree and only the case that disturbs the third vote of each bit
 (section 11) sees the slip. On a scratch copy with the patch applied,
 `bash tb/run_logic.sh` printed failures = 80 against 79 without it, with
-majority_vote_3_disturbed ending at code -15 instead of +7. Because the
-row logic_bench already misses without the fault, signoff cannot count the
-fault as caught until the row is met.
+majority_vote_3_disturbed ending at code -15 instead of +7. In `signoff
+run signoff/ember_latch.toml --only faults -j 1`, the patched copy gave
+logic_bench 80 checks as well. That run was stopped after 27 minutes,
+before its verdict, because its run of the clean copy repeats every row on
+one core. Because the row logic_bench already misses without the fault,
+signoff cannot count the fault as caught until the row is met.
 
 9. Drawn core
 =============
