@@ -46,8 +46,10 @@ demo: build
 # -----------------------------------------------------------------------------
 
 logic:
-	$(SIGNOFF) sim signoff/ember_latch.toml logic
-	$(SIGNOFF) sim signoff/ember_latch.toml reset
+	@status=0; \
+	$(SIGNOFF) sim signoff/ember_latch.toml logic || status=1; \
+	$(SIGNOFF) sim signoff/ember_latch.toml reset || status=1; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Test: own tests, sign-off of every configuration, open items
