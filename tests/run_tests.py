@@ -262,6 +262,31 @@ def check_printed(folder):
         return ""
     return "a figure that is not a number was read"
 
+
+def run_reset(source, folder):
+    """The reset test of tb/run_reset.sh on a given controller source."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(["bash", str(ROOT / "tb" / "run_reset.sh"), str(source)], capture_output=True,
+                          text=True, cwd=ROOT, env=environment, timeout=120)
+
+
+def check_reset_counts_unknown(folder):
+    done = run_reset(CASES / "el_cal_unknown.sv", folder)
+    if done.returncode != 0:
+        return f"the reset test stopped with exit code {done.returncode}"
+    checks, unknown = figure(done.stdout, "reset_checks"), figure(done.stdout, "unknown_outputs")
+    if checks < 10 or unknown != 2 * checks:
+        return f"counted {unknown:g} unknown bits in {checks:g} checks, expected two a check"
+    return ""
+
+
+def check_reset_without_source(folder):
+    done = run_reset(folder / "missing.sv", folder)
+    if done.returncode == 0:
+        return "a missing controller source did not fail the reset test"
+    return ""
+
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -288,6 +313,8 @@ TESTS = {
     "drift fails when the held code misses the calibration": check_drift_mismatch,
     "drift fails with a trip point missing": check_drift_short,
     "printed figures are read in order and a garbled one fails": check_printed,
+    "reset test counts an X and a Z output at every check": check_reset_counts_unknown,
+    "reset test fails without a controller source": check_reset_without_source,
 }
 
 
