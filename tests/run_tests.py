@@ -11,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -181,6 +183,143 @@ def check_input_cap_disabled(folder):
         return "a gated clock stuck low was not reported as an error"
     return ""
 
+
+# -----------------------------------------------------------------------------
+# Model fit
+# -----------------------------------------------------------------------------
+
+OVERDRIVES = [4e-3, 7e-3, 10e-3, 20e-3, 50e-3]
+CODES = [("zero", 0), ("plus1", 1), ("plus15", 15), ("minus15", -15)]
+
+
+def model_delays(text, overdrives=OVERDRIVES):
+    names = [f"{edge}_{overdrive * 1e3:g}mv" for overdrive in overdrives for edge in ("rise", "fall")]
+    seconds = fit.read_figures(text, names)
+    return ({overdrive: seconds[f"rise_{overdrive * 1e3:g}mv"] * 1e9 for overdrive in overdrives},
+            {overdrive: seconds[f"fall_{overdrive * 1e3:g}mv"] * 1e9 for overdrive in overdrives})
+
+
+def close(found, expected, share, name):
+    if abs(found - expected) > share * abs(expected):
+        return f"{name} {found:.6g}, expected {expected:.6g}"
+    return ""
+
+
+def check_delay_law(swapped):
+    def check(folder):
+        text = (CASES / "model_delay.log").read_text()
+        offset = 0.3e-3
+        if swapped:
+            text = text.replace("rise_", "edge_").replace("fall_", "rise_").replace("edge_", "fall_")
+            offset = -offset
+        rise, fall = model_delays(text)
+        t0, tau = fit.delay_law(fit.worse_edge(rise, fall, OVERDRIVES, offset))
+        return close(t0, 0.6, 0.01, "t0") or close(tau, 0.12, 0.01, "tau")
+    return check
+
+
+def check_delay_missing(folder):
+    text = re.sub(r"(?m)^rise_20mv .*\n", "", (CASES / "model_delay.log").read_text())
+    try:
+        model_delays(text)
+    except ValueError:
+        return ""
+    return "a missing 20 mV delay was not reported"
+
+
+def check_delay_garbled(folder):
+    text = re.sub(r"(?m)^(fall_10mv\s*=\s*)\S+", r"\1failed", (CASES / "model_delay.log").read_text())
+    try:
+        model_delays(text)
+    except ValueError:
+        return ""
+    return "a delay that is not a number was not reported"
+
+
+def check_delay_few(folder):
+    rise, fall = model_delays((CASES / "model_delay.log").read_text())
+    try:
+        fit.delay_law(fit.worse_edge(rise, fall, OVERDRIVES[:2], 0.3e-3))
+    except ValueError:
+        return ""
+    return "a delay law from two overdrives was accepted"
+
+
+def model_trips(text, codes=CODES):
+    trips = fit.read_figures(text, [f"trip_{name}_mv" for name, _ in codes])
+    return [(code, trips[f"trip_{name}_mv"] * 1e-3) for name, code in codes]
+
+
+def check_trim_law(folder):
+    offset, step, compression = fit.trim_law(model_trips((CASES / "model_trim.log").read_text()))
+    return (close(offset, 0.3e-3, 0.01, "offset") or close(step, 2.4e-3, 0.01, "step")
+            or close(compression, 0.02, 0.01, "compression"))
+
+
+def check_trim_swapped(folder):
+    points = [(-code, trip) for code, trip in model_trips((CASES / "model_trim.log").read_text())]
+    try:
+        fit.trim_law(points)
+    except ValueError:
+        return ""
+    return "a trim that lowers the trip point for a positive code was accepted"
+
+
+def check_trim_few(folder):
+    codes = [code for code in CODES if code[0] != "plus1"]
+    try:
+        fit.trim_law(model_trips((CASES / "model_trim.log").read_text(), codes))
+    except ValueError:
+        return ""
+    return "a trim law from one magnitude was accepted"
+
+
+def check_trim_garbled(folder):
+    text = (CASES / "model_trim.log").read_text().replace("2.799230769e+01", "2.79923O769e+01")
+    try:
+        model_trips(text)
+    except ValueError:
+        return ""
+    return "a trip point that is not a number was not reported"
+
+
+def check_decisions(folder):
+    decisions = fit.read_decisions((CASES / "model_run.log").read_text(), 5)
+    expected = [(0, None), (1, 1.243), (0, 1.179), (1, 1.243), (0, 1.179)]
+    if decisions != expected:
+        return f"read {decisions}, expected {expected}"
+    return ""
+
+
+def check_decisions_broken(folder):
+    text = (CASES / "model_run.log").read_text()
+    problems = []
+    for name, broken in (("missing", re.sub(r"(?m)^decision 3 .*\n", "", text)),
+                         ("garbled", text.replace("decision 2 0 1.1790", "decision 2 0 1.17.90"))):
+        try:
+            fit.read_decisions(broken, 5)
+            problems.append(f"a {name} decision was not reported")
+        except ValueError:
+            pass
+    return "; ".join(problems)
+
+
+def check_model_bench(folder):
+    """Icarus testbench of the model bench on known figures: 5 mV, trip at +1 mV."""
+    (folder / "decisions.txt").write_text("-5e-3\n5e-3\n-5e-3\n")
+    parameters = {"OFFSET": 1e-3, "T0": 0.6, "TAU": 0.12}
+    command = ["iverilog", "-g2012", "-o", str(folder / "tb.vvp")]
+    command += [f"-Pmodel_tb.{name}={value}" for name, value in parameters.items()]
+    command += [str(ROOT / "model" / "el_comparator.sv"), str(ROOT / "benches" / "model_tb.sv")]
+    subprocess.run(command, check=True, capture_output=True, timeout=60)
+    done = subprocess.run(["vvp", "-n", str(folder / "tb.vvp"), f"+decisions={folder / 'decisions.txt'}"],
+                          capture_output=True, text=True, timeout=60)
+    decisions = fit.read_decisions(done.stdout, 3)
+    rise = decisions[1][1]
+    fall = decisions[2][1]
+    return (close(rise, fit.delay_ns(0.6, 0.12, 4e-3), 0.002, "rising delay")
+            or close(fall, fit.delay_ns(0.6, 0.12, 6e-3), 0.002, "falling delay"))
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -197,6 +336,18 @@ TESTS = {
     "input capacitance finds 130 fF on INN": check_input_cap("100f", "130f"),
     "input capacitance finds 130 fF on INP": check_input_cap("130f", "100f"),
     "input capacitance fails with the gated clock low": check_input_cap_disabled,
+    "delay fit finds t0 0.6 ns and tau 0.12 ns": check_delay_law(False),
+    "delay fit finds the same with the edges swapped": check_delay_law(True),
+    "delay fit fails without the 20 mV delay": check_delay_missing,
+    "delay fit fails on a delay that is not a number": check_delay_garbled,
+    "delay fit fails with two overdrives": check_delay_few,
+    "trim fit finds 0.3 mV, 2.4 mV and 0.02 per unit": check_trim_law,
+    "trim fit fails with the sign swapped": check_trim_swapped,
+    "trim fit fails with one magnitude": check_trim_few,
+    "trim fit fails on a trip point that is not a number": check_trim_garbled,
+    "model decisions are read": check_decisions,
+    "model decisions fail when missing or garbled": check_decisions_broken,
+    "model testbench gives the delay law at 5 mV": check_model_bench,
 }
 
 
@@ -206,7 +357,7 @@ def main():
         with tempfile.TemporaryDirectory() as folder:
             try:
                 problem = test(Path(folder))
-            except (ValueError, subprocess.TimeoutExpired, OSError) as error:
+            except (ValueError, subprocess.SubprocessError, OSError) as error:
                 problem = str(error)
         if problem:
             failed += 1
