@@ -176,7 +176,7 @@ def main():
     names = [f"{edge}_{millivolts(overdrive)}" for overdrive, edge in measured.values()]
     seconds = fit.read_figures(output, names)
     delays = {"rise": {}, "fall": {}}
-    for index, (overdrive, edge) in measured.items():
+    for overdrive, edge in measured.values():
         delay = seconds[f"{edge}_{millivolts(overdrive)}"] * 1e9
         if not 0 < delay < PERIOD * 1e9:
             raise RuntimeError(f"the {edge} decision at {millivolts(overdrive)} did not reach OUT within a period")
