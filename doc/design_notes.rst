@@ -528,6 +528,30 @@ Once the core was simulated from its layout a schematic-only patch no longer
 reached the benches, and in the drawn bank the bit 2 device hangs from the
 D+ trunk, so the fault was replaced by one that both views can carry.
 
+The circuit fault stage1_tail_width (tests/faults/stage1_tail_width.patch)
+gives the stage 1 tail half its width, 0.5 um instead of 1 um at
+L = 0.5 um, in ip/el_preamp.spice and in the layout script's TAIL_W alike.
+Each decision then starts with about half the tail current. It moves the
+delay law of the model. In `signoff sim signoff/ember_latch.toml model
+--corner CORNER --samples 0` on a patched copy (extracted core), T0 rose
+from 0.822 to 1.060 ns at tt and from 0.755 to 0.977 ns at ff_hot, TAU from
+0.105 to 0.125 ns at tt and from 0.076 to 0.104 ns at ff_hot, and
+TRIM_STEP fell from 2.85 to 2.50 mV at tt. The delay bench on the same copy
+gave 2.26 ns at ss_cold (2.10 ns clean), 1.73 ns at tt and 1.53 ns at
+ff_hot, so the row delay must fail, at ss_cold.
+
+The fault names delay rather than model, because the model row follows a
+slip of this kind. The fit takes the new T0 and TAU, and error_pct stayed at
+3.6% at tt and 3.0% at ff_hot on the patched copy. At ss_cold the fitted
+model made no decision at 5 mV, since its delay there exceeds the high
+phase, and the bench stopped without a figure. A fault must fail its row
+by a figure, not by a run that stops. The model row fails only when the transistors leave the
+form of the model, for example when the two output edges differ by more
+than 20%. The nearest slip of that kind, the OUT side of stage 3 drawn with
+the sizes of the OUTB side, added only 20 to 30 ps to either edge in an
+edited copy of the extracted netlist (delay deck alone), so no such slip
+was found.
+
 The layout fault half_unit_steering (tests/faults/half_unit_steering.patch,
 entry of signoff/el_core.toml) feeds the decoder gate of the D+ half unit
 from TRIM_S instead of the inverted sign, as if copied from the D- side. The
@@ -739,3 +763,167 @@ about 25 s. The verdicts were SIGNOFF PASS for el_core and SIGNOFF OPEN for
 ember_latch, with only the rows of signoff/pending open. The CPU time is
 close to the aim of 160 core-minutes, so a 2-core machine needs about 80
 minutes, inside CI's limit of two hours but past the 30-minute aim.
+
+11. Model
+=========
+
+11.1 Bench and fit
+------------------
+
+The real-number model (model/el_comparator.sv) takes five figures at each
+corner: OFFSET, TRIM_STEP and TRIM_COMPRESSION of the trim law, and T0 and
+TAU of the delay law. The model bench (benches/model_bench.py, a command
+bench of signoff/ember_latch.toml) makes them from transistor runs of the
+extracted core with the schematic input switches, at the same corner, and
+then compares the model with the transistors at 5 mV. Every figure of this
+section comes from `signoff sim signoff/ember_latch.toml model --corner
+CORNER --samples 0`, so from the extracted layout of the core.
+
+The bench writes two ngspice decks in the run folder. Both drive the macro
+through fixture.inc and static_pins.inc, as the delay bench does: 1 kohm
+sources, the clock through a kit clock buffer at 200 MHz and 45% duty, and
+OUT loaded by the capture flip-flop and a buffer. The first deck is one
+transient at code 0. Its first five decisions repeat the delay bench, whose
+edges 3 and 4 give the 5 mV delays, and then one decision at +v and one at
+-v follow for each overdrive v of 4, 7, 10, 20 and 50 mV, so OUT toggles at
+every measured edge. The second deck finds the trip point at codes 0, +1,
++15 and -15 with trip_search.inc in one stopped transient, as the
+trim_range bench does, and gives the same trip points.
+
+The fit is in model/fit.py. The trim law is fitted by least squares over
+the four trip points (a scan of the compression with OFFSET and TRIM_STEP
+linear at each value). The delay law is fitted by least squares of the
+delay against ln(V1/|v_od|) over the five overdrives other than 5 mV. At
+each overdrive the slower of the two edges is used, with its overdrive
+taken beyond the fitted OFFSET, so the model is never faster than the
+transistors at an overdrive of the fit. The model then runs in Icarus
+(benches/model_tb.sv around the model, with the fitted figures as
+parameters) on the same sequence of inputs and the same clock. error_pct
+is the larger of |model - transistor| / transistor at +5 mV (OUT rising)
+and at -5 mV (OUT falling).
+
+11.2 Figures
+------------
+
+The following table gives the fitted figures and the comparison at 5 mV at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - T0
+     - 0.822 ns
+     - 0.871 ns
+     - 0.755 ns
+   * - TAU
+     - 0.1045 ns
+     - 0.2311 ns
+     - 0.0756 ns
+   * - OFFSET
+     - -0.192 mV
+     - +0.420 mV
+     - -0.042 mV
+   * - TRIM_STEP
+     - 2.845 mV
+     - 2.117 mV
+     - 3.460 mV
+   * - TRIM_COMPRESSION
+     - 0.0163 per unit
+     - 0.0131 per unit
+     - 0.0201 per unit
+   * - Transistors at 5 mV, OUT rising and falling
+     - 1.316, 1.382 ns
+     - 1.971, 2.095 ns
+     - 1.114, 1.154 ns
+   * - Model at 5 mV, OUT rising and falling
+     - 1.372, 1.380 ns
+     - 2.116, 2.077 ns
+     - 1.155, 1.156 ns
+   * - error_pct (limit 20 %)
+     - 4.2 %
+     - 7.4 %
+     - 3.7 %
+
+The following table gives the delay of the slower edge at each overdrive,
+transistors and model, from the same runs (values.csv holds them as
+delay_Nmv_ns and model_Nmv_ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 4 mV
+     - 1.407, 1.404 ns
+     - 2.172, 2.173 ns
+     - 1.167, 1.173 ns
+   * - 5 mV
+     - 1.382, 1.380 ns
+     - 2.095, 2.116 ns
+     - 1.154, 1.156 ns
+   * - 7 mV
+     - 1.344, 1.343 ns
+     - 1.990, 2.032 ns
+     - 1.133, 1.131 ns
+   * - 10 mV
+     - 1.303, 1.305 ns
+     - 1.891, 1.945 ns
+     - 1.108, 1.104 ns
+   * - 20 mV
+     - 1.228, 1.232 ns
+     - 1.732, 1.780 ns
+     - 1.057, 1.051 ns
+   * - 50 mV
+     - 1.138, 1.135 ns
+     - 1.601, 1.565 ns
+     - 0.977, 0.982 ns
+
+Most of the error is the difference between the two edges, which the
+model's single law cannot carry. OUT falls 5% later than it rises at tt and
+6% later at ss_cold, and the model follows the slower edge. At ss_cold the
+law also bends, so the fit over 4 to 50 mV leaves 2 to 3% at 7 to 20 mV.
+The trip points are those of the trim_range bench (at tt both give a
+smaller range of 34.26 mV). The first step, the trip point at +1 less that
+at 0, is 2.83, 2.09 and 3.38 mV at tt, ss_cold and ff_hot.
+
+11.3 Choice of overdrives
+-------------------------
+
+The model leaves OUT unchanged when its delay exceeds the high phase
+(2.25 ns). At ss_cold the extracted core still decides below 4 mV, but
+after the falling edge. In a scratch deck built like the bench's delay deck
+with overdrives from 1 to 100 mV, run by ngspice on the netlists that
+`signoff sim` wrote, OUT rose 2.51 ns and fell 2.83 ns after the clock at
+1 mV, and 2.26 and 2.46 ns at 2 mV. The same deck showed how far the law
+bends. The slope of the rising edge per e-fold of overdrive falls at
+ss_cold from 0.35 ns between 1 and 2 mV to 0.07 ns between 50 and 100 mV,
+rises at ff_hot from 0.05 to 0.11 ns, and stays within 0.08 to 0.11 ns at
+tt. Below 4 mV the model with the fitted
+figures makes no decision at ss_cold, so the bench would miss a figure. The
+overdrives therefore start at 4 mV and place 5 mV between two fitted
+points.
+
+Note that this makes the model's unresolved band at ss_cold much wider than
+that of the transistors. With the ss_cold figures above, the model leaves
+every input below about 2.6 mV undecided, while the extracted core decides
+at 1 mV. At tt and ff_hot the band is below 1 uV. The controller's bench
+around the model sees more undecided calibration steps at ss_cold than the
+transistors give. The model is unchanged, since its rule follows the
+architecture (a decision that has not resolved when CLK falls leaves OUT
+unchanged), and the core's own limit of resolution after the falling edge
+has not been measured.
+
+11.4 CPU time
+-------------
+
+The bench spends about 20 s in the delay deck, 90 s in the trip searches
+(four bisections of 13 steps) and under 1 s in Icarus. With /usr/bin/time
+around `signoff sim signoff/ember_latch.toml model --corner CORNER
+--samples 0`, one run took 117 s at tt, 127 s at ss_cold and 125 s at
+ff_hot (user time, on a host shared with other runs).
