@@ -108,6 +108,8 @@ def delay_deck(folder, levels, measured):
 
 
 def trim_deck(folder):
+    # A 40 ps step, against 20 ps in trim_range.sp, keeps the bench near two
+    # minutes of CPU time and moves the trip points by about 0.04 mV.
     search = ROOT / "benches" / "trip_search.inc"
     lines = deck_head("EMBER-LATCH model bench, trip point against trim code", folder)
     lines += [
@@ -120,7 +122,7 @@ def trim_deck(folder):
         "let high = 0",
         "let t_search = 10e-9",
         "stop when time > $&t_search",
-        "tran 20p 540.5n",
+        "tran 40p 540.5n",
         "let high = v(vdda)[0]",
     ]
     pins = {"trim_s": 0, "trim_m3": 0, "trim_m2": 0, "trim_m1": 0, "trim_m0": 0}

@@ -536,13 +536,13 @@ delay law of the model. In `signoff sim signoff/ember_latch.toml model
 --corner CORNER --samples 0` on a patched copy (extracted core), T0 rose
 from 0.822 to 1.060 ns at tt and from 0.755 to 0.977 ns at ff_hot, TAU from
 0.105 to 0.125 ns at tt and from 0.076 to 0.104 ns at ff_hot, and
-TRIM_STEP fell from 2.85 to 2.50 mV at tt. The delay bench on the same copy
+TRIM_STEP fell from 2.87 to 2.50 mV at tt. The delay bench on the same copy
 gave 2.26 ns at ss_cold (2.10 ns clean), 1.73 ns at tt and 1.53 ns at
 ff_hot, so the row delay must fail, at ss_cold.
 
 The fault names delay rather than model, because the model row follows a
 slip of this kind. The fit takes the new T0 and TAU, and error_pct stayed at
-3.6% at tt and 3.0% at ff_hot on the patched copy. At ss_cold the fitted
+3.7% at tt and 3.0% at ff_hot on the patched copy. At ss_cold the fitted
 model made no decision at 5 mV, since its delay there exceeds the high
 phase, and the bench stopped without a figure. A fault must fail its row
 by a figure, not by a run that stops. The model row fails only when the transistors leave the
@@ -788,7 +788,7 @@ edges 3 and 4 give the 5 mV delays, and then one decision at +v and one at
 -v follow for each overdrive v of 4, 7, 10, 20 and 50 mV, so OUT toggles at
 every measured edge. The second deck finds the trip point at codes 0, +1,
 +15 and -15 with trip_search.inc in one stopped transient, as the
-trim_range bench does, and gives the same trip points.
+trim_range bench does, but with a 40 ps step.
 
 The fit is in model/fit.py. The trim law is fitted by least squares over
 the four trip points (a scan of the compression with OFFSET and TRIM_STEP
@@ -818,29 +818,29 @@ each corner.
    * - T0
      - 0.822 ns
      - 0.871 ns
-     - 0.755 ns
+     - 0.756 ns
    * - TAU
      - 0.1045 ns
      - 0.2311 ns
-     - 0.0756 ns
+     - 0.0755 ns
    * - OFFSET
-     - -0.192 mV
+     - -0.199 mV
      - +0.420 mV
-     - -0.042 mV
+     - -0.049 mV
    * - TRIM_STEP
-     - 2.845 mV
+     - 2.874 mV
      - 2.117 mV
-     - 3.460 mV
+     - 3.467 mV
    * - TRIM_COMPRESSION
-     - 0.0163 per unit
+     - 0.0170 per unit
      - 0.0131 per unit
-     - 0.0201 per unit
+     - 0.0203 per unit
    * - Transistors at 5 mV, OUT rising and falling
      - 1.316, 1.382 ns
      - 1.971, 2.095 ns
      - 1.114, 1.154 ns
    * - Model at 5 mV, OUT rising and falling
-     - 1.372, 1.380 ns
+     - 1.371, 1.380 ns
      - 2.116, 2.077 ns
      - 1.155, 1.156 ns
    * - error_pct (limit 20 %)
@@ -888,9 +888,10 @@ Most of the error is the difference between the two edges, which the
 model's single law cannot carry. OUT falls 5% later than it rises at tt and
 6% later at ss_cold, and the model follows the slower edge. At ss_cold the
 law also bends, so the fit over 4 to 50 mV leaves 2 to 3% at 7 to 20 mV.
-The trip points are those of the trim_range bench (at tt both give a
-smaller range of 34.26 mV). The first step, the trip point at +1 less that
-at 0, is 2.83, 2.09 and 3.38 mV at tt, ss_cold and ff_hot.
+The trip points lie within 0.04 mV of those of the trim_range bench, which
+steps at 20 ps (a smaller range of 34.30 mV against 34.26 mV at tt, and the
+same points at ss_cold). The first step, the trip point at +1 less that at
+0, is 2.85, 2.09 and 3.38 mV at tt, ss_cold and ff_hot.
 
 11.3 Choice of overdrives
 -------------------------
@@ -922,8 +923,36 @@ has not been measured.
 11.4 CPU time
 -------------
 
-The bench spends about 20 s in the delay deck, 90 s in the trip searches
-(four bisections of 13 steps) and under 1 s in Icarus. With /usr/bin/time
-around `signoff sim signoff/ember_latch.toml model --corner CORNER
---samples 0`, one run took 117 s at tt, 127 s at ss_cold and 125 s at
-ff_hot (user time, on a host shared with other runs).
+Most of the bench's time goes to the trip searches (four bisections of 13
+steps), a third to the delay deck and under 1 s to Icarus. The following
+table gives the user time of one run, measured with /usr/bin/time around
+`signoff sim signoff/ember_latch.toml model --corner CORNER --samples 0` on
+a host of 8 cores shared with other runs (load average given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trip search step
+     - Load average
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 20 ps
+     - about 3, read once
+     - 117 s
+     - 127 s
+     - 125 s
+   * - 20 ps
+     - 7
+     - 163 s
+     - 150 s
+     - 166 s
+   * - 40 ps (kept)
+     - 7
+     - 123 s
+     - 134 s
+     - 102 s
+
+The 40 ps step was kept to hold the bench near its budget of 120 s. It
+changed no figure of the delay law by more than 0.0002 ns and error_pct by
+less than 0.1%.
