@@ -795,8 +795,7 @@ the four trip points (a scan of the compression with OFFSET and TRIM_STEP
 linear at each value). The delay law is fitted by least squares of the
 delay against ln(V1/|v_od|) over the five overdrives other than 5 mV. At
 each overdrive the slower of the two edges is used, with its overdrive
-taken beyond the fitted OFFSET, so the model is never faster than the
-transistors at an overdrive of the fit. The model then runs in Icarus
+taken beyond the fitted OFFSET as in the model. The model then runs in Icarus
 (benches/model_tb.sv around the model, with the fitted figures as
 parameters) on the same sequence of inputs and the same clock. error_pct
 is the larger of |model - transistor| / transistor at +5 mV (OUT rising)

@@ -103,6 +103,14 @@ capacitance, their kick and the shift of the trip point with unequal source
 impedances are reported without a limit; their reduction needs a change of
 stage 1, which is not made yet.
 
+The model row was added after that run. `signoff sim signoff/ember_latch.toml
+model --corner CORNER --samples 0` fits the real-number model to the
+extracted core at each corner and gives a model delay at 5 mV within 4.2%,
+7.4% and 3.7% of the transistors at tt, ss_cold and ff_hot (limit 20%). The
+design notes give its figures and its limits (section 11). The second
+circuit fault, stage1_tail_width, halves the stage 1 tail, moves the
+model's T0 and TAU and is caught by the delay row at ss_cold (2.26 ns).
+
 The picture below shows the drawn core (doc/el_core_layout.png, made by `make
 plot` with layout/plot_layout.py from the GDS): stage 1 with the mirrored
 trim banks and decoders at the bottom, stages 2 and 3 on the centre line
@@ -110,9 +118,8 @@ above it and the clock gate on their right.
 
 ![Drawn core](doc/el_core_layout.png)
 
-The model row, the controller's bench, reset test and flow rows, the drift
-bench, the circuit fault that must move a figure of the model, the logic
-fault and the datasheet are not built yet. They are listed, with their
+The controller's bench, reset test and flow rows, the drift bench, the
+logic fault and the datasheet are not built yet. They are listed, with their
 reasons, in signoff/pending, which CI prints, so the verdict is SIGNOFF OPEN.
 The design notes record the corner crossings (run on the schematic core),
 the CPU time of each bench and of CI, and the review of the plan and of the
