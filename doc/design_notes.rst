@@ -534,7 +534,7 @@ L = 0.5 um, in ip/el_preamp.spice and in the layout script's TAIL_W alike.
 Each decision then starts with about half the tail current. It moves the
 delay law of the model. In `signoff sim signoff/ember_latch.toml model
 --corner CORNER --samples 0` on a patched copy (extracted core), T0 rose
-from 0.822 to 1.060 ns at tt and from 0.755 to 0.977 ns at ff_hot, TAU from
+from 0.822 to 1.060 ns at tt and from 0.756 to 0.977 ns at ff_hot, TAU from
 0.105 to 0.125 ns at tt and from 0.076 to 0.104 ns at ff_hot, and
 TRIM_STEP fell from 2.87 to 2.50 mV at tt. The delay bench on the same copy
 gave 2.26 ns at ss_cold (2.10 ns clean), 1.73 ns at tt and 1.53 ns at
