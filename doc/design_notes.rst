@@ -540,6 +540,14 @@ TRIM_STEP fell from 2.87 to 2.50 mV at tt. The delay bench on the same copy
 gave 2.26 ns at ss_cold (2.10 ns clean), 1.73 ns at tt and 1.53 ns at
 ff_hot, so the row delay must fail, at ss_cold.
 
+`signoff run signoff/ember_latch.toml --only faults -j 3` was started once
+with this fault. Its run of the patched copy gave the same delays (2.262 ns
+at ss_cold), and its rerun of trim_bit3_weight gave a trim range of 21.9 mV
+at ss_cold (28.5 mV at tt, 33.3 mV at ff_hot). Its run of the clean copy
+checks every row on one core, and it was stopped after 48 minutes, still
+in the calibrate samples, so the check printed no verdict. The verdict is
+left to the next full run.
+
 The fault names delay rather than model, because the model row follows a
 slip of this kind. The fit takes the new T0 and TAU, and error_pct stayed at
 3.7% at tt and 3.0% at ff_hot on the patched copy. At ss_cold the fitted

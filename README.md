@@ -109,7 +109,9 @@ extracted core at each corner and gives a model delay at 5 mV within 4.2%,
 7.4% and 3.7% of the transistors at tt, ss_cold and ff_hot (limit 20%). The
 design notes give its figures and its limits (section 11). The second
 circuit fault, stage1_tail_width, halves the stage 1 tail, moves the
-model's T0 and TAU and is caught by the delay row at ss_cold (2.26 ns).
+model's T0 and TAU and takes the delay at ss_cold to 2.26 ns in the fault
+check's run of the patched copy, against 2.2 ns. The fault check's verdict
+was not reached (section 8 of the design notes).
 
 The picture below shows the drawn core (doc/el_core_layout.png, made by `make
 plot` with layout/plot_layout.py from the GDS): stage 1 with the mirrored
