@@ -1,0 +1,57 @@
+# =============================================================================
+# el_cal.sdc  Timing constraints of the el_cal controller
+# =============================================================================
+
+current_design el_cal
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+set clock_period      5.0     ;# ns, 200 MHz
+set comp_delay_max    3.4     ;# ns, slowest decision from CLK to OUT
+set comp_delay_min    0.9     ;# ns, fastest decision from CLK to OUT
+set input_delay_max   1.0     ;# ns, rst_n, en and recal from the system logic
+set input_delay_min   0.1     ;# ns, same ports, earliest change
+set output_delay_max  1.0     ;# ns, setup of the clock-gate latch and trim bank
+set output_delay_min  0.0     ;# ns, hold at the macro's pins
+set output_load       0.0022  ;# pF, one sky130_fd_sc_hd__buf_1 input
+set driver_cell       sky130_fd_sc_hd__buf_1
+set derate_early      0.95
+set derate_late       1.05
+
+# -----------------------------------------------------------------------------
+# Clock
+# -----------------------------------------------------------------------------
+
+create_clock -name clk -period $clock_period [get_ports clk]
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+# The macro's CLK is fed from the same source as clk, so the comparator's
+# decision is timed from the clk port edge that launched it.
+set_input_delay -clock clk -max $comp_delay_max [get_ports comp]
+set_input_delay -clock clk -min $comp_delay_min [get_ports comp]
+
+set system_inputs [get_ports {rst_n en recal}]
+set_input_delay -clock clk -max $input_delay_max $system_inputs
+set_input_delay -clock clk -min $input_delay_min $system_inputs
+
+set_driving_cell -lib_cell $driver_cell [all_inputs -no_clocks]
+
+# -----------------------------------------------------------------------------
+# Outputs
+# -----------------------------------------------------------------------------
+
+set_output_delay -clock clk -max $output_delay_max [all_outputs]
+set_output_delay -clock clk -min $output_delay_min [all_outputs]
+set_load $output_load [all_outputs]
+
+# -----------------------------------------------------------------------------
+# Derate
+# -----------------------------------------------------------------------------
+
+set_timing_derate -early $derate_early
+set_timing_derate -late  $derate_late
