@@ -4,6 +4,7 @@
 # =============================================================================
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -181,6 +182,72 @@ def check_input_cap_disabled(folder):
         return "a gated clock stuck low was not reported as an error"
     return ""
 
+
+def flow_case(folder, edit=None):
+    """Run flow_figures.py on a copy of the report excerpts, edited first."""
+    case = folder / "flow"
+    shutil.copytree(CASES / "flow_known", case)
+    if edit:
+        edit(case)
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "flow_figures.py"),
+                           str(case / "logs"), str(case / "reports")],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout
+
+
+def swap_corners(case):
+    report = case / "reports" / "el_cal_slack.rpt"
+    text = report.read_text().replace("slow.", "corner.").replace("fast.", "slow.")
+    report.write_text(text.replace("corner.", "fast."))
+
+
+def check_flow(swapped):
+    def check(folder):
+        status, output = flow_case(folder, swap_corners if swapped else None)
+        if status != 0:
+            return f"exit status {status}"
+        slow, fast = ("fast", "slow") if swapped else ("slow", "fast")
+        expected = {"route_drc_violations": 2, "antenna_violations": 1, "max_slew_violations": 1,
+                    "max_cap_violations": 0, "max_fanout_violations": 3, "violations": 7,
+                    f"setup_slack_{slow}_ns": -0.05, f"setup_slack_{fast}_ns": 0.8,
+                    f"hold_slack_{slow}_ns": 0.3, f"hold_slack_{fast}_ns": 0.12,
+                    "setup_slack_ns": -0.05, "hold_slack_ns": 0.12,
+                    "cells": 183, "core_area_um2": 2432.33}
+        for name, value in expected.items():
+            found = figure(output, name)
+            if abs(found - value) > 1e-6:
+                return f"{name} {found:g}, expected {value:g}"
+        return ""
+    return check
+
+
+def edit_file(path, old, new):
+    def edit(case):
+        target = case / path
+        text = target.read_text()
+        if old not in text:
+            raise ValueError(f"{old!r} is not in {path}")
+        target.write_text(text.replace(old, new))
+    return edit
+
+
+def remove_file(path):
+    def edit(case):
+        (case / path).unlink()
+    return edit
+
+
+def check_flow_fails(edit, what):
+    def check(folder):
+        status, output = flow_case(folder, edit)
+        if status == 0:
+            return f"{what} gave exit status 0"
+        if re.search(r"(?m)^(violations|setup_slack_ns|hold_slack_ns) =", output):
+            return f"{what} still printed a figure"
+        return ""
+    return check
+
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -197,6 +264,32 @@ TESTS = {
     "input capacitance finds 130 fF on INN": check_input_cap("100f", "130f"),
     "input capacitance finds 130 fF on INP": check_input_cap("130f", "100f"),
     "input capacitance fails with the gated clock low": check_input_cap_disabled,
+    "flow figures sum 7 violations and take the worst corner": check_flow(False),
+    "flow figures give the same with the corners swapped": check_flow(True),
+    "flow figures fail without the slack report":
+        check_flow_fails(remove_file("reports/el_cal_slack.rpt"), "a missing slack report"),
+    "flow figures fail on a garbled slack line":
+        check_flow_fails(edit_file("reports/el_cal_slack.rpt", "fast.hold_slack_ns = 0.1200",
+                                   "fast.hold_slack_ns = -nan"), "a garbled slack line"),
+    "flow figures fail without a corner":
+        check_flow_fails(edit_file("reports/el_cal_slack.rpt", "fast.setup_slack_ns = 0.8000\n", ""),
+                         "a missing corner"),
+    "flow figures fail on a detailed route cut short":
+        check_flow_fails(edit_file("logs/5_2_route.log", "[INFO DRT-0198] Complete detail routing.\n", ""),
+                         "an unfinished route"),
+    "flow figures fail when the DRC report lists fewer violations":
+        check_flow_fails(edit_file("reports/5_route_drc.rpt", "violation type: Short", "Short"),
+                         "a DRC report short of the log"),
+    "flow figures fail without the DRC report":
+        check_flow_fails(remove_file("reports/5_route_drc.rpt"), "a missing DRC report"),
+    "flow figures fail without a fanout count":
+        check_flow_fails(edit_file("logs/6_report.json", '"finish__timing__drv__max_fanout": 3,', ""),
+                         "a missing fanout count"),
+    "flow figures fail on garbled final metrics":
+        check_flow_fails(edit_file("logs/6_report.json", "{", "{{"), "garbled metrics"),
+    "flow figures fail when the flow's worst hold slack disagrees":
+        check_flow_fails(edit_file("logs/6_report.json", '"finish__timing__hold__ws": 0.119987',
+                                   '"finish__timing__hold__ws": 0.299987'), "a disagreeing hold slack"),
 }
 
 
