@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build demo test unit plot crossings clean
+.PHONY: all build demo test unit plot crossings flow clean
 
 all: build
 
@@ -65,6 +65,13 @@ unit: build
 # The crossings configuration includes no locked limits, so only its rows run.
 crossings: build
 	$(SIGNOFF) run crossings/ember_latch_crossings.toml --only spec -j $(JOBS)
+
+# -----------------------------------------------------------------------------
+# Flow of the controller, into build/flow (CI runs it as the bench flow)
+# -----------------------------------------------------------------------------
+
+flow:
+	env -u SIGNOFF_DIR bash flow/run.sh
 
 clean:
 	rm -rf build
