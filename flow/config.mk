@@ -17,10 +17,9 @@ export VERILOG_FILES      = $(PROJECT_DIR)/rtl/el_cal.sv
 export SDC_FILE           = $(FLOW_DIR)/el_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Map with ABC's area script. The speed script judges gates by the typical
-# Liberty and put a maj3 and an or3 on the late comp path, which left it
-# 0.86 ns short at the slow corner. The area script maps that cone to NAND
-# gates, which keep their speed at -40 C and 1.60 V.
+# Map with ABC's area script. The speed script put a maj3 and an or3 on the
+# late comp path, 0.8 ns each at the slow corner, and left it 0.86 ns short.
+# The area script maps that cone to NAND gates of 0.1 to 0.2 ns.
 export ABC_AREA = 1
 
 # -----------------------------------------------------------------------------
