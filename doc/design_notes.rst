@@ -739,3 +739,203 @@ about 25 s. The verdicts were SIGNOFF PASS for el_core and SIGNOFF OPEN for
 ember_latch, with only the rows of signoff/pending open. The CPU time is
 close to the aim of 160 core-minutes, so a 2-core machine needs about 80
 minutes, inside CI's limit of two hours but past the 30-minute aim.
+
+11. Controller flow
+===================
+
+The controller el_cal goes through the stock OpenROAD flow (ORFS under
+$FLOW_HOME) on the sky130hd library by flow/run.sh, with its settings in
+flow/config.mk and its constraints in flow/el_cal.sdc. The script runs the
+flow from synthesis to the final report in $SIGNOFF_DIR, or in build/flow
+when that is not set (`make flow`), and writes nothing under $FLOW_HOME or
+in the source tree. It then loads the routed design with both corners in one
+OpenSTA session (flow/final_slack.tcl) and prints the figures through
+flow/flow_figures.py, which exits non-zero on a missing or unread report. CI
+runs the script once as the command bench flow of
+signoff/ember_latch.toml, whose figures the rows flow_violations,
+flow_setup_slack and flow_hold_slack judge.
+
+11.1 Settings
+-------------
+
+The following table gives the settings of flow/config.mk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Platform
+     - sky130hd
+   * - Front end
+     - SYNTH_HDL_FRONTEND = slang
+   * - Technology mapping
+     - ABC_AREA = 1 (section 11.5)
+   * - Corners
+     - CORNERS = slow fast
+   * - Slow Liberty (SLOW_LIB_FILES)
+     - sky130_fd_sc_hd__ss_n40C_1v60.lib
+   * - Fast Liberty (FAST_LIB_FILES)
+     - sky130_fd_sc_hd__ff_n40C_1v95.lib
+   * - Repair margins
+     - SETUP_SLACK_MARGIN and HOLD_SLACK_MARGIN, 0.1 ns each
+   * - Die
+     - 60 by 60 um, core area requested from (5, 5) to (55, 55)
+   * - Placement density
+     - 0.55
+   * - Threads
+     - NUM_CORES = 1
+
+Synthesis maps with the platform's typical Liberty, and from the floorplan
+on every repair and report sees both corners. No setting holds a seed, and
+four runs of the flow gave the same figures to the last digit. The floorplan
+snaps the core to the rows, from (5.06, 5.44) to (54.74, 54.40) um.
+
+The Liberty files come from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib,
+which has no file at 1.62 V or at 1.98 V. ss_n40C_1v60 is the slowest of its
+ss files inside the supply range, because cold is slower than hot at this
+supply. For sky130_fd_sc_hd__dfxtp_1 the first entry of the rising
+clock-to-Q table is 0.620 ns there against 0.574 ns in ss_100C_1v60. Its
+1.60 V lies 20 mV under the lowest supply of the specification, which errs
+slow. ff_n40C_1v95 is the fastest file near the highest supply (0.169 ns
+against 0.175 ns in ff_100C_1v95), and 1.95 V is the highest supply that the
+kit has, 30 mV under 1.98 V. The parasitics come from one OpenRCX extraction
+with the platform's rules and serve both corners.
+
+11.2 Constraints
+----------------
+
+The SDC keeps each figure in a named variable at its top. The following
+table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Value
+     - Use
+   * - clock_period
+     - 5.0 ns
+     - clk, 200 MHz
+   * - comp_delay_max, comp_delay_min
+     - 3.4 ns, 0.9 ns
+     - Latest and earliest decision on comp after the clk edge
+   * - input_delay_max, input_delay_min
+     - 1.0 ns, 0.1 ns
+     - rst_n, en and recal
+   * - output_delay_max
+     - 1.0 ns
+     - Setup of the macro's clock-gate latch and trim bank (pd, cal, trim, ready)
+   * - output_delay_min
+     - 0 ns
+     - Hold at the same pins
+   * - output_load
+     - 2.2 fF
+     - One sky130_fd_sc_hd__buf_1 input (1.9 to 2.2 fF over the corners)
+   * - driver_cell
+     - sky130_fd_sc_hd__buf_1
+     - Driver of each input but clk
+   * - derate_early, derate_late
+     - 0.95, 1.05
+     - set_timing_derate on cell and net delays, clock and data paths
+
+The macro's CLK is fed from the same source as clk, so the comp delays count
+from the clk edge at the port, and the clock tree latency of the flow (0.42
+ns at the slow corner) delays only the capturing registers. The comp figures
+are first estimates. They are to be replaced by the figures of the
+transistor runs, which is listed in signoff/pending as flow_comp_input_delay.
+
+11.3 Results
+------------
+
+The following table gives the figures that `make flow` printed at commit
+47db34d, on the routed layout with the parasitics extracted from it. `signoff
+sim signoff/ember_latch.toml flow -j 1` gave the same figures and met the
+three rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow
+     - fast
+     - Worst
+   * - flow.violations
+     - 0
+     -
+     -
+     - 0
+   * - flow.setup_slack_ns
+     - at least 0
+     - 0.2638 ns
+     - 1.2220 ns
+     - 0.2638 ns
+   * - flow.hold_slack_ns
+     - at least 0
+     - 0.4374 ns
+     - 0.1608 ns
+     - 0.1608 ns
+   * - flow.cells
+     - none
+     -
+     -
+     - 183
+   * - flow.core_area_um2
+     - none
+     -
+     -
+     - 2432.33 um^2
+
+The violations are the sum of the routing DRC violations of the final
+detailed route, the antenna violations after it, and the maximum slew,
+capacitance and fanout violations of the final report, each printed
+separately and each 0. The slack is the worst over every path group, so it
+covers the recovery and removal checks of rst_n too. The worst setup path
+runs from comp to trim[2] at the slow corner, and the worst hold path from
+recal to valid at the fast corner. The worst of both corners agrees with the
+final metrics of the flow (finish__timing__setup__ws and
+finish__timing__hold__ws) to within 0.1 ps, which flow_figures.py checks.
+The cell count holds every standard cell but fill, of which 30 are taps and
+17 are flip-flops, and the cells fill 52% of the core.
+
+The flow's layout is judged by these figures alone. The configuration is of
+kind models, so no KLayout or Magic DRC, LVS or sign-off timing of the GDS
+was run, and the flow's `make lvs` fails as installed.
+
+11.4 Run time
+-------------
+
+/usr/bin/time around `make flow` gave 154 s of wall time and 155 s of CPU
+time (user 143 s, system 12 s) on one core. Global and detailed routing take
+31 s and 41 s of it. `signoff sim signoff/ember_latch.toml flow -j 1` took
+170 s of wall time and 171 s of CPU time.
+
+11.5 Traps
+----------
+
+The first run mapped with ABC's speed script, the flow's default, and left
+the setup slack at -0.86 ns. The path ran from comp through a maj3_2 (0.82
+ns), an xor2, a nor4 and an or3_1 (0.89 ns) into trim[1] at the slow corner.
+The speed script judges gates by the typical Liberty and ABC has no input
+arrival times, so it cannot know that comp arrives late, nor that these
+complex gates are this slow at -40 C and 1.60 V. Timing repair
+after the floorplan, the clock tree and global routing resized one to four
+cells each time and gained 0.06 to 0.08 ns each time. In hand runs of the flow to the
+floorplan, ABC_CLOCK_PERIOD_IN_PS at 1000 ps and 500 ps left the netlist
+unchanged, and the area script mapped the cone of comp to NAND2 and NAND3
+gates of 0.1 to 0.2 ns each, which gave the 0.26 ns above. Note that this
+margin comes from the mapping and not from the logic. A comp delay above
+about 3.66 ns from the transistor runs would fail the row, and the remedy
+then is a change of el_cal that decodes the next trim bits for both values
+of comp and selects with comp last, one multiplexer from the register.
+
+With no violation, the detailed router and the antenna check leave
+5_route_drc.rpt and drt_antennas.log empty. The counts are therefore read
+from the route log (the last DRT-0199 count after DRT-0198 and the last
+ANT-0002 count), and the DRC report must list as many violations as the log
+counts. `make run` of ORFS pipes OpenROAD through tee, which hides its exit
+status, so run.sh searches the log of the slack session for errors and the
+reader requires all four slack figures. The report_worst_slack command of
+this OpenSTA has no corner option, so the slack of each corner comes from
+sta::worst_slack_scene.
