@@ -5,9 +5,10 @@
 set -euo pipefail
 
 project=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-out=${SIGNOFF_DIR:-$project/build/flow}
-work=$out/orfs
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+mkdir -p "${SIGNOFF_DIR:-$project/build/flow}"
+out=$(cd "${SIGNOFF_DIR:-$project/build/flow}" && pwd)
+work=$out/orfs
 
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$project/flow/config.mk" WORK_HOME="$work")
 logs=$work/logs/sky130hd/el_cal/base
