@@ -788,7 +788,7 @@ The following table gives the settings of flow/config.mk.
 
 Synthesis maps with the platform's typical Liberty, and from the floorplan
 on every repair and report sees both corners. No setting holds a seed, and
-four runs of the flow gave the same figures to the last digit. The floorplan
+five runs of the flow gave the same figures to the last digit. The floorplan
 snaps the core to the rows, from (5.06, 5.44) to (54.74, 54.40) um.
 
 The Liberty files come from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib,
@@ -851,7 +851,11 @@ transistor runs, which is listed in signoff/pending as flow_comp_input_delay.
 The following table gives the figures that `make flow` printed at commit
 47db34d, on the routed layout with the parasitics extracted from it. `signoff
 sim signoff/ember_latch.toml flow -j 1` gave the same figures and met the
-three rows.
+three rows. `signoff run signoff/ember_latch.toml --only spec -j 2`, the
+narrowest run that judges them, passed all three with the same figures, and
+its spec check stayed open only on the rows model, logic_bench and
+logic_reset of signoff/pending (58.6 minutes of wall time and 115
+core-minutes of CPU time for every bench of the configuration).
 
 .. list-table::
    :header-rows: 1
