@@ -1331,7 +1331,7 @@ table gives them.
      - 5.0 ns
      - clk, 200 MHz
    * - comp_delay_max, comp_delay_min
-     - 3.4 ns, 0.9 ns
+     - 3.4 ns, 0.7 ns
      - Latest and earliest decision on comp after the clk edge
    * - input_delay_max, input_delay_min
      - 1.0 ns, 0.1 ns
@@ -1354,9 +1354,21 @@ table gives them.
 
 The macro's CLK is fed from the same source as clk, so the comp delays count
 from the clk edge at the port, and the clock tree latency of the flow (0.42
-ns at the slow corner) delays only the capturing registers. The comp figures
-are first estimates. They are to be replaced by the figures of the
-transistor runs, which is listed in signoff/pending as flow_comp_input_delay.
+ns at the slow corner) delays only the capturing registers.
+
+The comp figures come from the transistor runs. The function benches time
+every decision that moves OUT from E1 on (benches/decision_times.inc, with
+known-answer tests) and print decision_max_ns and decision_min_ns. `signoff
+sim signoff/ember_latch.toml function_duty55 --corner ss_cold --samples 0`
+gave 3.03 ns as the slowest, and `signoff sim signoff/ember_latch.toml
+function --corner ff_hot --samples 0` gave 0.76 ns as the fastest, for a
+300 mV input (extracted core, nominal devices). The maximum input delay of
+3.4 ns lies above the slowest by 0.37 ns, because a decision can still
+resolve shortly after CLK falls (2.75 ns at 55% duty), and the minimum of
+0.7 ns lies under the fastest. With 0.7 ns in place of the first estimate
+of 0.9 ns, `make flow` gave the same figures as in section 14.3, since the
+worst hold path runs from recal. Mismatch samples were not timed, as the
+calibrate bench does not include the decision timing.
 
 14.3 Results
 ------------
