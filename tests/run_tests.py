@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import corner_parameters  # noqa: E402
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -426,6 +427,48 @@ def check_model_bench(folder):
     return (close(rise, fit.delay_ns(0.6, 0.12, 4e-3), 0.002, "rising delay")
             or close(fall, fit.delay_ns(0.6, 0.12, 6e-3), 0.002, "falling delay"))
 
+
+# -----------------------------------------------------------------------------
+# Controller bench parameter sets
+# -----------------------------------------------------------------------------
+
+def corner_include(text, folder):
+    """tb/model_corners.svh written from one model log as corner tt."""
+    log = folder / "command.log"
+    log.write_text(text)
+    include = folder / "model_corners.svh"
+    corner_parameters.main(["--out", str(include), f"tt={log}"])
+    return include.read_text()
+
+
+def check_corner_parameters(folder):
+    text = corner_include((CASES / "corner_model.log").read_text(), folder)
+    expected = {"TT_T0": 0.6, "TT_TAU": 0.12, "TT_STEP": 2.4e-3, "TT_COMPRESSION": 0.02}
+    for name, value in expected.items():
+        found = re.findall(rf"(?m)^`define {name}\s+({NUMBER})\s*$", text)
+        if len(found) != 1:
+            return f"{name} defined {len(found)} times"
+        if abs(float(found[0]) - value) > 1e-6 * value:
+            return f"{name} {found[0]}, expected {value:g}"
+    if "corner_parameters.py" not in text or str(folder / "command.log") not in text:
+        return "the banner does not name the generator and the run"
+    return ""
+
+
+def check_corner_parameters_broken(folder):
+    text = (CASES / "corner_model.log").read_text()
+    problems = []
+    for name, broken in (("missing", re.sub(r"(?m)^tau_ns .*\n", "", text)),
+                         ("garbled", text.replace("step_mv = 2.40000", "step_mv = 2.4.0")),
+                         ("negative", text.replace("tau_ns = 0.12000", "tau_ns = -0.12000"))):
+        try:
+            corner_include(broken, folder)
+            problems.append(f"a {name} figure was accepted")
+        except ValueError:
+            pass
+    return "; ".join(problems)
+
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -466,6 +509,8 @@ TESTS = {
     "model decisions are read": check_decisions,
     "model decisions fail when missing or garbled": check_decisions_broken,
     "model testbench gives the delay law at 5 mV": check_model_bench,
+    "corner parameters read t0, tau, step and compression": check_corner_parameters,
+    "corner parameters fail on a missing, garbled or negative figure": check_corner_parameters_broken,
 }
 
 
