@@ -16,7 +16,9 @@ module el_cal_rig #(
   localparam real HIGH         = 2.25;     // ns, 45% duty
   localparam real OUTPUT_DELAY = 0.3;      // ns, as the co-simulation bridges
   localparam real COMP_DELAY   = 0.02;     // ns, input bridge
-  localparam real MARGIN       = 0.05e-3;  // V, on half the local step
+  localparam real MARGIN       = 0.05e-3;  // V, on the residual bound
+  localparam real SPEC_LIMIT   = 4.0e-3;   // V, offset after trim
+  localparam real V1           = 1.0;      // V, as in the model's delay law
   localparam real VCM          = 0.9;      // V
   localparam int  READY_EDGE   = 21;
   localparam int  EDGE_LIMIT   = 60;
@@ -34,6 +36,7 @@ module el_cal_rig #(
   real    vdiff    = 0.0;
   integer edge_count = 0;
   integer search_start = 0;
+  logic   search_out = 1'b0;
 
   always begin
     wait (clock_on);
@@ -128,22 +131,46 @@ module el_cal_rig #(
     return (below > above) ? below : above;
   endfunction
 
-  // Search of the architecture with the half unit and no unresolved band. A
-  // trial at exactly zero overdrive may go either way, as OUT then holds.
-  function automatic logic [4:0] search_code(input bit tie_keeps);
+  // Delay of the model's decision, beyond the high phase at zero overdrive
+  function automatic real decision_delay(input real overdrive);
+    if (overdrive == 0.0)
+      return HIGH + 1.0;
+    return T0 + TAU * $ln(V1 / (overdrive < 0.0 ? -overdrive : overdrive));
+  endfunction
+
+  // Overdrive whose decision takes the whole high phase
+  function automatic real band();
+    return V1 * $exp(-(HIGH - T0) / TAU);
+  endfunction
+
+  // OUT after a decision with CAL high, which sees the trip point alone. A
+  // decision within 1 ps of the falling edge may go either way.
+  function automatic logic cal_decision(input real trip_point, input logic previous, input bit marginal_resolves);
+    real delay;
+    delay = decision_delay(-trip_point);
+    if (delay < HIGH - 0.001 || (marginal_resolves && delay < HIGH + 0.001))
+      return trip_point < 0.0;
+    return previous;
+  endfunction
+
+  // Search of the architecture with the half unit, deciding as the model
+  // does. A trial inside the unresolved band repeats the OUT before it,
+  // starting from the OUT left before the search.
+  function automatic logic [4:0] search_code(input logic start_out, input bit marginal_resolves);
     logic [4:0] code;
+    logic       decided;
     real        trial;
+    decided = cal_decision(OFFSET + shift(0.5), start_out, marginal_resolves);
     code    = 5'd0;
-    code[4] = (OFFSET + shift(0.5) < 0.0);
+    code[4] = decided;
     for (int bit_index = 3; bit_index >= 0; bit_index--) begin
       code[bit_index] = 1'b1;
       if (code[4])
         trial = OFFSET + shift(code[3:0]) - shift(0.5);
       else
         trial = OFFSET + shift(0.5) - shift(code[3:0]);
-      if (trial == 0.0)
-        code[bit_index] = tie_keeps;
-      else if ((trial < 0.0) != code[4])
+      decided = cal_decision(trial, decided, marginal_resolves);
+      if (decided != code[4])
         code[bit_index] = 1'b0;
     end
     return code;
@@ -201,7 +228,7 @@ module el_cal_rig #(
 
     // A decision later than the high phase leaves OUT as it was
     overdrive  = vdiff - trip(trim_pin);
-    delay      = (overdrive == 0.0) ? HIGH + 1.0 : T0 + TAU * $ln(1.0 / (overdrive < 0.0 ? -overdrive : overdrive));
+    delay      = decision_delay(overdrive);
     made       = (gate_pd === 1'b0) && (cal_pin === 1'b0) && (rst_n === 1'b1);
     unresolved = (delay >= HIGH);
     marginal   = (delay > HIGH - 0.001 && delay < HIGH + 0.001);
@@ -279,8 +306,9 @@ module el_cal_rig #(
     en           = 1'b1;
     first_edge   = edge_count + 1;
     search_start = first_edge;
+    search_out   = out;
     ready_edge   = -1;
-    stale      = comp;
+    stale        = comp;
     while (edge_count - first_edge < EDGE_LIMIT) begin
       step();
       if (ready_pin === 1'b1) begin
@@ -319,26 +347,32 @@ module el_cal_rig #(
     decide(pattern, 16);
   endtask
 
-  // Code and residual trip point against the architecture's rules
+  // Code and residual trip point against the architecture's rules. The
+  // bound is the residual budget of this parameter set: half the larger
+  // step beside the code, the unresolved band and the margin.
   task automatic judge_code(input logic [4:0] code, output real residual);
     logic [4:0] reference;
     real        bound;
     bit         saturated;
 
-    reference = search_code(1'b1);
-    if (code !== reference && code === search_code(1'b0))
+    reference = search_code(search_out, 1'b0);
+    if (code !== reference && code === search_code(search_out, 1'b1))
       reference = code;
     residual  = trip(code);
-    bound     = local_step(code[3:0]) / 2.0 + MARGIN;
+    bound     = local_step(code[3:0]) / 2.0 + band() + MARGIN;
     saturated = (OFFSET - shift(15.0) > bound) || (OFFSET + shift(15.0) < -bound);
     check(code === reference,
           $sformatf("code %s, search of the architecture gives %s", code_text(code), code_text(reference)));
     if (saturated)
       check(code[3:0] == 4'd15 && code[4] == (OFFSET < 0.0),
             $sformatf("offset beyond the trim range ends at %s", code_text(code)));
-    else
+    else begin
       check(residual <= bound && residual >= -bound,
             $sformatf("residual %.3f mV beyond %.3f mV", residual * 1.0e3, bound * 1.0e3));
+      check(residual <= SPEC_LIMIT && residual >= -SPEC_LIMIT,
+            $sformatf("residual %.3f mV beyond the specification's %.1f mV", residual * 1.0e3,
+                      SPEC_LIMIT * 1.0e3));
+    end
   endtask
 
   task automatic renew();
@@ -367,8 +401,8 @@ module el_cal_rig #(
     judge_code(code, residual);
     pattern = '{5.0e-3, -5.0e-3, -5.0e-3, 5.0e-3};
     decide(pattern, 4);
-    end_case(name, $sformatf("offset %+.3f mV, code %s, residual %+.3f mV",
-                             OFFSET * 1.0e3, code_text(code), residual * 1.0e3));
+    end_case(name, $sformatf("offset %+.3f mV, code %s, residual %+.3f mV, %0d judged, %0d held",
+                             OFFSET * 1.0e3, code_text(code), residual * 1.0e3, judged, held));
   endtask
 
   // Zero inputs after READY meet v_od = 0 when the residual is exactly zero
@@ -403,7 +437,8 @@ module el_cal_rig #(
     judge_code(code, residual);
     decide_pattern();
     decide_pattern();
-    end_case(name, $sformatf("offset %+.3f mV, %0d decisions judged", OFFSET * 1.0e3, judged));
+    end_case(name, $sformatf("offset %+.3f mV, code %s, residual %+.3f mV, %0d judged, %0d held",
+                             OFFSET * 1.0e3, code_text(code), residual * 1.0e3, judged, held));
   endtask
 
   task automatic ready_case(input string name);
@@ -543,7 +578,7 @@ module el_cal_rig #(
       pattern = '{5.0e-3, -5.0e-3, 5.0e-3};
       decide(pattern, 3);
     end else begin
-      code = search_code(1'b1);
+      code = search_code(out, 1'b0);
       low_phase();
       en = 1'b1;
       repeat (10) step();

@@ -4,45 +4,57 @@
 
 `timescale 1ns / 1ps
 
-// Model parameter sets near the corners' delays at 5 mV (2.06, 1.44 and
-// 1.13 ns against the transistors' 2.10, 1.38 and 1.15 ns)
-`define SS_STEP         1.8e-3
-`define SS_COMPRESSION  0.022
-`define SS_SET          .TRIM_STEP(`SS_STEP), .TRIM_COMPRESSION(`SS_COMPRESSION), .T0(1.00), .TAU(0.20)
-`define TT_STEP         2.2e-3
-`define TT_COMPRESSION  0.020
-`define TT_SET          .TRIM_STEP(`TT_STEP), .TRIM_COMPRESSION(`TT_COMPRESSION), .T0(0.70), .TAU(0.14)
-`define FF_STEP         2.7e-3
-`define FF_COMPRESSION  0.018
-`define FF_SET          .TRIM_STEP(`FF_STEP), .TRIM_COMPRESSION(`FF_COMPRESSION), .T0(0.55), .TAU(0.11)
+`include "model_corners.svh"
+
+// Parameter sets fitted at ss_cold, tt and ff_hot
+`define SS_SET  .TRIM_STEP(`SS_COLD_STEP), .TRIM_COMPRESSION(`SS_COLD_COMPRESSION), .T0(`SS_COLD_T0), .TAU(`SS_COLD_TAU)
+`define TT_SET  .TRIM_STEP(`TT_STEP), .TRIM_COMPRESSION(`TT_COMPRESSION), .T0(`TT_T0), .TAU(`TT_TAU)
+`define FF_SET  .TRIM_STEP(`FF_HOT_STEP), .TRIM_COMPRESSION(`FF_HOT_COMPRESSION), .T0(`FF_HOT_T0), .TAU(`FF_HOT_TAU)
 
 // Trim law shift of UNITS units, written as the model computes it
 `define SHIFT(STEP, COMPRESSION, UNITS)  ((STEP) * (UNITS) / (1.0 + (COMPRESSION) * (UNITS)))
+`define SS_SHIFT(UNITS)  `SHIFT(`SS_COLD_STEP, `SS_COLD_COMPRESSION, UNITS)
+`define TT_SHIFT(UNITS)  `SHIFT(`TT_STEP, `TT_COMPRESSION, UNITS)
+`define FF_SHIFT(UNITS)  `SHIFT(`FF_HOT_STEP, `FF_HOT_COMPRESSION, UNITS)
 
 module el_cal_tb;
 
-  localparam int  SWEEP     = 32;       // mV either side, 1 mV apart
-  localparam int  CASES     = 2 * (2 * SWEEP + 1) + 8 + 5 + 21 + 4 + 2 + 3;
+  localparam int  SWEEP     = 32;       // points either side of zero
+  localparam int  CASES     = 2 * (2 * SWEEP + 1) + 14 + 5 + 21 + 4 + 2 + 3;
   localparam real TIME_OUT  = 100000.0;  // ns
+  localparam real BEYOND    = 5.0e-3;    // V, outside the trim range
 
   integer failures = 0;
   integer finished = 0;
 
   // ==========================================================================
-  // Offsets across the trim range
+  // Offsets across the trim range, in 32nds of the range
   // ==========================================================================
 
   for (genvar index = 0; index <= 2 * SWEEP; index++) begin : sweep_ss
-    el_cal_rig #(.OFFSET((index - SWEEP) * 1.0e-3), `SS_SET) rig ();
-    initial rig.offset_case($sformatf("sweep_ss_%0s%0d_mv", index < SWEEP ? "m" : "p",
+    el_cal_rig #(.OFFSET((index - SWEEP) * `SS_SHIFT(15.0) / SWEEP), `SS_SET) rig ();
+    initial rig.offset_case($sformatf("sweep_ss_%0s%0d", index < SWEEP ? "m" : "p",
                                       index < SWEEP ? SWEEP - index : index - SWEEP));
   end
 
   for (genvar index = 0; index <= 2 * SWEEP; index++) begin : sweep_ff
-    el_cal_rig #(.OFFSET((index - SWEEP) * 1.0e-3), `FF_SET) rig ();
-    initial rig.offset_case($sformatf("sweep_ff_%0s%0d_mv", index < SWEEP ? "m" : "p",
+    el_cal_rig #(.OFFSET((index - SWEEP) * `FF_SHIFT(15.0) / SWEEP), `FF_SET) rig ();
+    initial rig.offset_case($sformatf("sweep_ff_%0s%0d", index < SWEEP ? "m" : "p",
                                       index < SWEEP ? SWEEP - index : index - SWEEP));
   end
+
+  // Beyond the range, where the code must end at +15 or -15
+  el_cal_rig #(.OFFSET(`SS_SHIFT(15.0) + BEYOND), `SS_SET) beyond_ss_p ();
+  initial beyond_ss_p.offset_case("beyond_range_ss_p");
+
+  el_cal_rig #(.OFFSET(-`SS_SHIFT(15.0) - BEYOND), `SS_SET) beyond_ss_m ();
+  initial beyond_ss_m.offset_case("beyond_range_ss_m");
+
+  el_cal_rig #(.OFFSET(`FF_SHIFT(15.0) + BEYOND), `FF_SET) beyond_ff_p ();
+  initial beyond_ff_p.offset_case("beyond_range_ff_p");
+
+  el_cal_rig #(.OFFSET(-`FF_SHIFT(15.0) - BEYOND), `FF_SET) beyond_ff_m ();
+  initial beyond_ff_m.offset_case("beyond_range_ff_m");
 
   // ==========================================================================
   // Zero offset, exact steps and offsets at a decision boundary
@@ -52,30 +64,35 @@ module el_cal_tb;
   el_cal_rig #(.OFFSET(0.0), `TT_SET) zero_offset ();
   initial zero_offset.special_case("zero_offset", 1);
 
-  el_cal_rig #(.OFFSET(-`SHIFT(`TT_STEP, `TT_COMPRESSION, 3.0)), `TT_SET) exact_three_steps ();
+  el_cal_rig #(.OFFSET(-`TT_SHIFT(3.0)), `TT_SET) exact_three_steps ();
   initial exact_three_steps.special_case("exact_three_steps", 1);
 
+  el_cal_rig #(.OFFSET(`TT_SHIFT(15.0)), `TT_SET) exact_fifteen_p ();
+  initial exact_fifteen_p.special_case("exact_fifteen_steps_p", 1);
+
+  el_cal_rig #(.OFFSET(-`TT_SHIFT(15.0)), `TT_SET) exact_fifteen_m ();
+  initial exact_fifteen_m.special_case("exact_fifteen_steps_m", 1);
+
   // v_od = 0 at the sign test: code 0 with the half unit on D+
-  el_cal_rig #(.OFFSET(-`SHIFT(`TT_STEP, `TT_COMPRESSION, 0.5)), `TT_SET) zero_at_sign_test ();
+  el_cal_rig #(.OFFSET(-`TT_SHIFT(0.5)), `TT_SET) zero_at_sign_test ();
   initial zero_at_sign_test.special_case("zero_at_sign_test", 0);
 
   // v_od = 0 at the TRIM_M0 trial, code -1 with the half unit on D+. The
   // difference of the two shifts is exact, so the model's sum is zero.
-  el_cal_rig #(.OFFSET(`SHIFT(`FF_STEP, `FF_COMPRESSION, 1.0) - `SHIFT(`FF_STEP, `FF_COMPRESSION, 0.5)),
-               `FF_SET) zero_at_m0_trial ();
+  el_cal_rig #(.OFFSET(`FF_SHIFT(1.0) - `FF_SHIFT(0.5)), `FF_SET) zero_at_m0_trial ();
   initial zero_at_m0_trial.special_case("zero_at_m0_trial", 0);
 
   // Just under one step, where a truncating search ends at code 0
-  el_cal_rig #(.OFFSET(`SHIFT(`FF_STEP, `FF_COMPRESSION, 1.0) - 0.1e-3), `FF_SET) under_step_ff_p ();
+  el_cal_rig #(.OFFSET(`FF_SHIFT(1.0) - 0.1e-3), `FF_SET) under_step_ff_p ();
   initial under_step_ff_p.special_case("under_one_step_ff_p", 0);
 
-  el_cal_rig #(.OFFSET(0.1e-3 - `SHIFT(`FF_STEP, `FF_COMPRESSION, 1.0)), `FF_SET) under_step_ff_m ();
+  el_cal_rig #(.OFFSET(0.1e-3 - `FF_SHIFT(1.0)), `FF_SET) under_step_ff_m ();
   initial under_step_ff_m.special_case("under_one_step_ff_m", 0);
 
-  el_cal_rig #(.OFFSET(`SHIFT(`SS_STEP, `SS_COMPRESSION, 1.0) - 0.1e-3), `SS_SET) under_step_ss_p ();
+  el_cal_rig #(.OFFSET(`SS_SHIFT(1.0) - 0.1e-3), `SS_SET) under_step_ss_p ();
   initial under_step_ss_p.special_case("under_one_step_ss_p", 0);
 
-  el_cal_rig #(.OFFSET(0.1e-3 - `SHIFT(`SS_STEP, `SS_COMPRESSION, 1.0)), `SS_SET) under_step_ss_m ();
+  el_cal_rig #(.OFFSET(0.1e-3 - `SS_SHIFT(1.0)), `SS_SET) under_step_ss_m ();
   initial under_step_ss_m.special_case("under_one_step_ss_m", 0);
 
   // ==========================================================================

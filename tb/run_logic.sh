@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 
 work="${SIGNOFF_DIR:-$(mktemp -d)}"
 
-iverilog -g2012 -o "$work/el_cal_tb.vvp" \
+iverilog -g2012 -I tb -o "$work/el_cal_tb.vvp" \
   tb/el_cal_tb.sv tb/el_cal_rig.sv rtl/el_cal.sv model/el_comparator.sv
 vvp -n "$work/el_cal_tb.vvp" | tee "$work/el_cal_tb.log"
 
