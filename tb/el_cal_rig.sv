@@ -262,11 +262,30 @@ module el_cal_rig #(
     end
   endtask
 
+  // A listed case counts its failed checks as listed misses, and counts one
+  // failure when it passes, so the list cannot go stale.
   task automatic end_case(input string name, input string summary);
+    bit listed;
     check(wrong == 0,   $sformatf("%0d wrong decisions with READY high", wrong));
     check(invalid == 0, $sformatf("%0d captures with READY high and no valid decision", invalid));
-    $display("%-26s %-4s  %s, %0d checks%s", name, misses ? "miss" : "pass", summary, checks, notes);
-    el_cal_tb.failures = el_cal_tb.failures + misses;
+
+    listed = 1'b0;
+    for (int entry = 0; entry < el_cal_tb.listed_count; entry++)
+      if (el_cal_tb.listed_names[entry] == name) begin
+        listed = 1'b1;
+        el_cal_tb.listed_used[entry] = 1'b1;
+      end
+
+    if (listed && misses) begin
+      $display("%-26s %-6s  %s, %0d checks%s", name, "listed", summary, checks, notes);
+      el_cal_tb.listed_misses = el_cal_tb.listed_misses + misses;
+    end else if (listed) begin
+      $display("%-26s %-6s  %s, %0d checks; listed as a known miss but passes", name, "pass", summary, checks);
+      el_cal_tb.failures = el_cal_tb.failures + 1;
+    end else begin
+      $display("%-26s %-6s  %s, %0d checks%s", name, misses ? "miss" : "pass", summary, checks, notes);
+      el_cal_tb.failures = el_cal_tb.failures + misses;
+    end
     el_cal_tb.finished = el_cal_tb.finished + 1;
   endtask
 

@@ -21,11 +21,63 @@ module el_cal_tb;
 
   localparam int  SWEEP     = 32;       // points either side of zero
   localparam int  CASES     = 2 * (2 * SWEEP + 1) + 14 + 5 + 21 + 4 + 2 + 3;
+  localparam int  LISTED    = 100;
   localparam real TIME_OUT  = 100000.0;  // ns
   localparam real BEYOND    = 5.0e-3;    // V, outside the trim range
 
-  integer failures = 0;
-  integer finished = 0;
+  integer failures      = 0;
+  integer listed_misses = 0;
+  integer finished      = 0;
+
+  // ==========================================================================
+  // Known misses
+  // ==========================================================================
+
+  // One case a line, its name and then its reason. A rig that finds its own
+  // name marks the entry as used.
+  string  listed_names [LISTED];
+  bit     listed_used  [LISTED];
+  integer listed_count = 0;
+
+  initial begin : read_misses
+    string  path, line, name, reason;
+    integer file;
+    integer start;
+
+    if (!$value$plusargs("misses=%s", path))
+      path = "tb/known_misses.txt";
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("error: cannot read the known misses in %s", path);
+      failures = failures + 1;
+    end else begin
+      while ($fgets(line, file)) begin
+        while (line.len() > 0 && (line[line.len() - 1] == 8'h0a || line[line.len() - 1] == " "))
+          line = line.substr(0, line.len() - 2);
+        if (line.len() == 0 || line[0] == "#")
+          continue;
+        void'($sscanf(line, "%s", name));
+        start = name.len();
+        while (start < line.len() && line[start] == " ")
+          start++;
+        reason = "";
+        if (start < line.len())
+          reason = line.substr(start, line.len() - 1);
+        if (reason.len() == 0) begin
+          $display("error: known miss %s has no reason", name);
+          failures = failures + 1;
+        end else if (listed_count == LISTED) begin
+          $display("error: more than %0d known misses", LISTED);
+          failures = failures + 1;
+        end else begin
+          listed_names[listed_count] = name;
+          listed_used[listed_count]  = 1'b0;
+          listed_count = listed_count + 1;
+        end
+      end
+      $fclose(file);
+    end
+  end
 
   // ==========================================================================
   // Offsets across the trim range, in 32nds of the range
@@ -165,7 +217,13 @@ module el_cal_tb;
       $display("%0d of %0d cases did not finish", CASES - finished, CASES);
       failures = failures + CASES - finished;
     end
+    for (int entry = 0; entry < listed_count; entry++)
+      if (!listed_used[entry]) begin
+        $display("error: known miss %s is not a case of this bench", listed_names[entry]);
+        failures = failures + 1;
+      end
     $display("cases = %0d", CASES);
+    $display("listed_misses = %0d", listed_misses);
     $display("failures = %0d", failures);
     $finish;
   end

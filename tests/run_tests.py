@@ -429,7 +429,7 @@ def check_model_bench(folder):
 
 
 # -----------------------------------------------------------------------------
-# Controller bench parameter sets
+# Controller bench: parameter sets and known misses
 # -----------------------------------------------------------------------------
 
 def corner_include(text, folder):
@@ -467,6 +467,39 @@ def check_corner_parameters_broken(folder):
         except ValueError:
             pass
     return "; ".join(problems)
+
+
+def run_logic(misses, folder):
+    """The controller bench of tb/run_logic.sh with a given list of known misses."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(["bash", str(ROOT / "tb" / "run_logic.sh"), str(misses)], capture_output=True,
+                          text=True, cwd=ROOT, env=environment, timeout=300)
+
+
+def check_stale_list(folder):
+    misses = folder / "misses.txt"
+    misses.write_text((ROOT / "tb" / "known_misses.txt").read_text()
+                      + "zero_offset    Listed here although it passes.\n"
+                      + "no_such_case   Listed here although the bench has no such case.\n")
+    done = run_logic(misses, folder)
+    if done.returncode != 0:
+        return f"the bench stopped with exit code {done.returncode}"
+    if not re.search(r"(?m)^zero_offset .*listed as a known miss but passes$", done.stdout):
+        return "a listed case that passes was not reported"
+    if "known miss no_such_case is not a case of this bench" not in done.stdout:
+        return "a listed name with no case was not reported"
+    if figure(done.stdout, "failures") < 2:
+        return f"failures = {figure(done.stdout, 'failures'):g}, expected at least 2"
+    return ""
+
+
+def check_missing_list(folder):
+    done = run_logic(folder / "missing.txt", folder)
+    if done.returncode != 0:
+        return f"the bench stopped with exit code {done.returncode}"
+    if figure(done.stdout, "failures") < 1:
+        return "a missing list of known misses counted no failure"
+    return ""
 
 
 TESTS = {
@@ -511,6 +544,8 @@ TESTS = {
     "model testbench gives the delay law at 5 mV": check_model_bench,
     "corner parameters read t0, tau, step and compression": check_corner_parameters,
     "corner parameters fail on a missing, garbled or negative figure": check_corner_parameters_broken,
+    "controller bench fails a stale list of known misses": check_stale_list,
+    "controller bench fails without its list of known misses": check_missing_list,
 }
 
 
