@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import corner_parameters  # noqa: E402
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -492,6 +493,80 @@ def check_flow_fails(edit, what):
     return check
 
 
+# -----------------------------------------------------------------------------
+# Controller bench: parameter sets and known misses
+# -----------------------------------------------------------------------------
+
+def corner_include(text, folder):
+    """tb/model_corners.svh written from one model log as corner tt."""
+    log = folder / "command.log"
+    log.write_text(text)
+    include = folder / "model_corners.svh"
+    corner_parameters.main(["--out", str(include), f"tt={log}"])
+    return include.read_text()
+
+
+def check_corner_parameters(folder):
+    text = corner_include((CASES / "corner_model.log").read_text(), folder)
+    expected = {"TT_T0": 0.6, "TT_TAU": 0.12, "TT_STEP": 2.4e-3, "TT_COMPRESSION": 0.02}
+    for name, value in expected.items():
+        found = re.findall(rf"(?m)^`define {name}\s+({NUMBER})\s*$", text)
+        if len(found) != 1:
+            return f"{name} defined {len(found)} times"
+        if abs(float(found[0]) - value) > 1e-6 * value:
+            return f"{name} {found[0]}, expected {value:g}"
+    if "corner_parameters.py" not in text or str(folder / "command.log") not in text:
+        return "the banner does not name the generator and the run"
+    return ""
+
+
+def check_corner_parameters_broken(folder):
+    text = (CASES / "corner_model.log").read_text()
+    problems = []
+    for name, broken in (("missing", re.sub(r"(?m)^tau_ns .*\n", "", text)),
+                         ("garbled", text.replace("step_mv = 2.40000", "step_mv = 2.4.0")),
+                         ("negative", text.replace("tau_ns = 0.12000", "tau_ns = -0.12000"))):
+        try:
+            corner_include(broken, folder)
+            problems.append(f"a {name} figure was accepted")
+        except ValueError:
+            pass
+    return "; ".join(problems)
+
+
+def run_logic(misses, folder):
+    """The controller bench of tb/run_logic.sh with a given list of known misses."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(["bash", str(ROOT / "tb" / "run_logic.sh"), str(misses)], capture_output=True,
+                          text=True, cwd=ROOT, env=environment, timeout=300)
+
+
+def check_stale_list(folder):
+    misses = folder / "misses.txt"
+    misses.write_text((ROOT / "tb" / "known_misses.txt").read_text()
+                      + "zero_offset    Listed here although it passes.\n"
+                      + "no_such_case   Listed here although the bench has no such case.\n")
+    done = run_logic(misses, folder)
+    if done.returncode != 0:
+        return f"the bench stopped with exit code {done.returncode}"
+    if not re.search(r"(?m)^zero_offset .*listed as a known miss but passes$", done.stdout):
+        return "a listed case that passes was not reported"
+    if "known miss no_such_case is not a case of this bench" not in done.stdout:
+        return "a listed name with no case was not reported"
+    if figure(done.stdout, "failures") < 2:
+        return f"failures = {figure(done.stdout, 'failures'):g}, expected at least 2"
+    return ""
+
+
+def check_missing_list(folder):
+    done = run_logic(folder / "missing.txt", folder)
+    if done.returncode != 0:
+        return f"the bench stopped with exit code {done.returncode}"
+    if figure(done.stdout, "failures") < 1:
+        return "a missing list of known misses counted no failure"
+    return ""
+
+
 TESTS = {
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
@@ -558,6 +633,10 @@ TESTS = {
     "flow figures fail when the flow's worst hold slack disagrees":
         check_flow_fails(edit_file("logs/6_report.json", '"finish__timing__hold__ws": 0.119987',
                                    '"finish__timing__hold__ws": 0.299987'), "a disagreeing hold slack"),
+    "corner parameters read t0, tau, step and compression": check_corner_parameters,
+    "corner parameters fail on a missing, garbled or negative figure": check_corner_parameters_broken,
+    "controller bench fails a stale list of known misses": check_stale_list,
+    "controller bench fails without its list of known misses": check_missing_list,
 }
 
 
