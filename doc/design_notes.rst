@@ -795,9 +795,9 @@ The controller is checked in Icarus against the real-number model
 duty that can be stopped low, and the checks. The controller's outputs
 reach the model through 0.3 ns delays, as in the co-simulation, and the
 model's OUT returns as comp through 20 ps. The bench prints one line for
-each case, then `listed_misses = N` and `failures = N`. failures counts the
-failed checks of the cases that are not listed as known misses (section
-11.3), and it is the figure of the row logic_bench. The command bench logic
+each case, then `listed_misses = N` and `failures = N`. failures counts
+every failed check except the residual bound of a case listed as a known
+miss (section 11.3), and it is the figure of the row logic_bench. The command bench logic
 runs the bench through `bash tb/run_logic.sh`, which compiles into
 $SIGNOFF_DIR and fails when compiling or running fails or no count is
 printed.
@@ -910,17 +910,16 @@ many captures were judged and how many were held (unchanged by the model).
 
 tb/known_misses.txt lists the cases that are known to miss, one a line,
 each with its reason and its figures. The bench reads it at time zero
-(`+misses=FILE`, which tb/run_logic.sh sets). Every failed check of a
-listed case is printed with the status listed and counted in
-listed_misses, not in failures. A listed case that passes is printed with
-a note and counts one failure, and so does a listed name that is not a case
-of the bench, so the list must stay true. A missing list, or an entry
-without a reason, also counts one failure. Only a case whose miss is a
-limit of the trim law or of the model's unresolved band may be listed. A
-miss of the code check or of a READY, retention, reset, abort or decision
-check is never listed. Note that the bench counts every failed check of a
-listed case as listed, so a listed case's printed line must show the
-residual bound as its only failed check. Two tests in tests/run_tests.py
+(`+misses=FILE`, which tb/run_logic.sh sets). Only the residual bound of
+a listed case is excused: a missed bound is printed with the status listed
+and counted in listed_misses, while every other failed check of a listed
+case (the code against the reference search, the +-4 mV check, READY,
+retention, reset, abort and decisions) still counts in failures. A listed
+case that meets its bound is printed with a note and counts one failure,
+and so does a listed name that is not a case of the bench, so the list must
+stay true. A missing list, or an entry without a reason, also counts one
+failure. Only a case whose miss is a limit of the trim law or of the
+model's unresolved band may be listed. Two tests in tests/run_tests.py
 run the bench with a stale list (a passing case and an unknown name) and
 with no list, and expect failures.
 

@@ -242,11 +242,13 @@ module el_cal_rig #(
 
   integer checks;
   integer misses;
+  integer bound_misses;
   string  notes;
 
   task automatic begin_case();
     checks  = 0;
     misses  = 0;
+    bound_misses = 0;
     notes   = "";
     judged  = 0;
     wrong   = 0;
@@ -262,8 +264,18 @@ module el_cal_rig #(
     end
   endtask
 
-  // A listed case counts its failed checks as listed misses, and counts one
-  // failure when it passes, so the list cannot go stale.
+  // The residual bound is the only check that a listed case may miss
+  task automatic check_bound(input bit ok, input string what);
+    checks = checks + 1;
+    if (!ok) begin
+      bound_misses = bound_misses + 1;
+      notes        = {notes, "; ", what};
+    end
+  endtask
+
+  // A listed case counts a missed residual bound as a listed miss, every
+  // other failed check as a failure, and one failure when its bound holds,
+  // so the list cannot go stale or hide a fault of the sequence.
   task automatic end_case(input string name, input string summary);
     bit listed;
     check(wrong == 0,   $sformatf("%0d wrong decisions with READY high", wrong));
@@ -276,15 +288,18 @@ module el_cal_rig #(
         el_cal_tb.listed_used[entry] = 1'b1;
       end
 
-    if (listed && misses) begin
-      $display("%-26s %-6s  %s, %0d checks%s", name, "listed", summary, checks, notes);
-      el_cal_tb.listed_misses = el_cal_tb.listed_misses + misses;
+    if (listed && bound_misses) begin
+      $display("%-26s %-6s  %s, %0d checks%s", name, misses ? "miss" : "listed", summary, checks, notes);
+      el_cal_tb.listed_misses = el_cal_tb.listed_misses + bound_misses;
+      el_cal_tb.failures      = el_cal_tb.failures + misses;
     end else if (listed) begin
-      $display("%-26s %-6s  %s, %0d checks; listed as a known miss but passes", name, "pass", summary, checks);
-      el_cal_tb.failures = el_cal_tb.failures + 1;
+      $display("%-26s %-6s  %s, %0d checks%s; listed as a known miss but meets its bound", name,
+               misses ? "miss" : "pass", summary, checks, notes);
+      el_cal_tb.failures = el_cal_tb.failures + misses + 1;
     end else begin
-      $display("%-26s %-6s  %s, %0d checks%s", name, misses ? "miss" : "pass", summary, checks, notes);
-      el_cal_tb.failures = el_cal_tb.failures + misses;
+      $display("%-26s %-6s  %s, %0d checks%s", name, misses || bound_misses ? "miss" : "pass", summary,
+               checks, notes);
+      el_cal_tb.failures = el_cal_tb.failures + misses + bound_misses;
     end
     el_cal_tb.finished = el_cal_tb.finished + 1;
   endtask
@@ -386,8 +401,8 @@ module el_cal_rig #(
       check(code[3:0] == 4'd15 && code[4] == (OFFSET < 0.0),
             $sformatf("offset beyond the trim range ends at %s", code_text(code)));
     else begin
-      check(residual <= bound && residual >= -bound,
-            $sformatf("residual %.3f mV beyond %.3f mV", residual * 1.0e3, bound * 1.0e3));
+      check_bound(residual <= bound && residual >= -bound,
+                  $sformatf("residual %.3f mV beyond %.3f mV", residual * 1.0e3, bound * 1.0e3));
       check(residual <= SPEC_LIMIT && residual >= -SPEC_LIMIT,
             $sformatf("residual %.3f mV beyond the specification's %.1f mV", residual * 1.0e3,
                       SPEC_LIMIT * 1.0e3));
