@@ -549,8 +549,8 @@ def check_stale_list(folder):
     done = run_logic(misses, folder)
     if done.returncode != 0:
         return f"the bench stopped with exit code {done.returncode}"
-    if not re.search(r"(?m)^zero_offset .*listed as a known miss but passes$", done.stdout):
-        return "a listed case that passes was not reported"
+    if not re.search(r"(?m)^zero_offset .*listed as a known miss but meets its bound$", done.stdout):
+        return "a listed case that meets its bound was not reported"
     if "known miss no_such_case is not a case of this bench" not in done.stdout:
         return "a listed name with no case was not reported"
     if figure(done.stdout, "failures") < 2:
