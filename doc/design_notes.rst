@@ -1638,3 +1638,70 @@ status, so run.sh searches the log of the slack session for errors and the
 reader requires all four slack figures. The report_worst_slack command of
 this OpenSTA has no corner option, so the slack of each corner comes from
 sta::worst_slack_scene.
+
+15. Drift of the trimmed offset
+===============================
+
+A code found at one temperature and supply is kept through power-down, so
+the trip point moves when the die warms or the supply changes after
+calibration. The drift bench (benches/drift_bench.py, command bench of
+sweeps/ember_latch_drift.toml, `make drift`) measures it on the extracted
+core with the schematic switches, for 20 fixed-seed mismatch samples at
+ss_cold and at ff_hot, the two corners whose trim step differs most. Each
+run first runs the calibrate deck at the corner (the controller
+co-simulated, then power-down, wake and a trip search at the kept code),
+then a second deck in which kit buffers hold that code on the trim pins and
+the trip point is searched again at five conditions of the same process:
+the corner itself, two temperature steps to the far end at the corner's
+supply, the far supply at the corner's temperature, and both far ends. A
+co-simulated controller cannot run a second analysis (section 2.9), so the
+code is held by the second deck. The two decks draw the same mismatch
+because their kit cells stand in the same order; the bench stops with an
+error when the trip point at the corner differs from the calibrate deck's
+by more than 0.25 mV, and in every sample it agreed within 0.02 mV.
+
+The ss_cold samples come from `make drift JOBS=3`, run before the row named
+its corners, so it ran ss_cold alone. The ff_hot samples come from `signoff
+sim sweeps/ember_latch_drift.toml drift --corner ff_hot --samples 20 -j 6`.
+Each sample took about 4 minutes of CPU time, so the sweep is not part of
+CI. The following table gives the trip point after each change, as the
+shift from the calibrated trip point and as the largest residual.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change after calibration
+     - ss_cold: shift
+     - ss_cold: largest residual
+     - ff_hot: shift
+     - ff_hot: largest residual
+   * - Temperature, half way (to 22.5 C)
+     - -2.50 to +1.52 mV
+     - 2.55 mV
+     - -0.25 to +0.37 mV
+     - 2.59 mV
+   * - Temperature, whole range
+     - -4.00 to +3.16 mV
+     - 3.64 mV
+     - -0.61 to +0.84 mV
+     - 3.02 mV
+   * - Supply, 0.36 V
+     - -4.10 to +4.08 mV
+     - 5.48 mV (5 of 20 past 4 mV)
+     - -2.87 to +1.45 mV
+     - 2.67 mV
+   * - Both
+     - -6.05 to +4.94 mV
+     - 6.98 mV (5 of 20 past 4 mV)
+     - -4.12 to +2.71 mV
+     - 4.72 mV (1 of 20 past 4 mV)
+
+The trip points at the corner ranged from -0.65 to +2.61 mV at ss_cold and
+from -0.63 to +2.31 mV at ff_hot. The supply moves the trip point most,
+about 11 mV/V at ss_cold, while the temperature moves it by at most about
+40 uV/C (ss_cold, first half of the range) and under 7 uV/C at ff_hot. With
+the largest calibrated residual of 2.6 mV, 1.4 mV remain to the 4 mV limit,
+which a supply change of about 0.12 V or a temperature change of about 35 C
+uses up at these rates. The recalibration rule of the datasheet (a change of
+0.1 V or 30 C since calibration) follows from that, with the shift taken as
+linear between the measured points; intermediate supplies were not run.
