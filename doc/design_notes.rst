@@ -1664,7 +1664,8 @@ The ss_cold samples come from `make drift JOBS=3`, run before the row named
 its corners, so it ran ss_cold alone. The ff_hot samples come from `signoff
 sim sweeps/ember_latch_drift.toml drift --corner ff_hot --samples 20 -j 6`.
 Each sample took about 4 minutes of CPU time, so the sweep is not part of
-CI. The following table gives the trip point after each change, as the
+CI. Its verdict is SIGNOFF FAIL by design, because its only row is reported
+and a run that judges nothing fails. The following table gives the trip point after each change, as the
 shift from the calibrated trip point and as the largest residual.
 
 .. list-table::
