@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build demo logic test unit plot crossings drift common-mode flow clean
+.PHONY: all build demo logic test unit plot plots crossings drift common-mode flow clean
 
 all: build
 
@@ -32,6 +32,12 @@ build/gds/el_core.gds: layout/el_core.py
 
 plot: build/gds/el_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/el_core.gds doc/el_core_layout.png
+
+# Datasheet curves from the run folder of the last signoff run (needs
+# matplotlib, which CI does not install, since CI draws no plots)
+RUN ?= build/signoff/ember_latch
+plots:
+	python3 doc/plot_datasheet.py $(RUN) doc
 
 # -----------------------------------------------------------------------------
 # Demo: whole circuit at tt

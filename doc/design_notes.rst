@@ -786,6 +786,14 @@ ember_latch, with only the rows of signoff/pending open. The CPU time is
 close to the aim of 160 core-minutes, so a 2-core machine needs about 80
 minutes, inside CI's limit of two hours but past the 30-minute aim.
 
+The CI run of commit 7bc421e, with the model, controller, flow and fault
+benches added, took 1295 s of wall time and 150 core-minutes of CPU time
+(user 8906 s, system 104 s), measured the same way. Its verdicts were
+SIGNOFF PASS for both configurations, with every fault caught (132 s for
+the three faults of ember_latch). The model bench takes about 2 minutes of
+CPU time at each corner and the flow about 3 minutes, and the calibrate
+bench's 60 samples remain the largest share.
+
 11. Calibration controller bench
 ================================
 
@@ -1260,12 +1268,12 @@ trim_range bench does, but with a 40 ps step.
 The fit is in model/fit.py. The trim law is fitted by least squares over
 the four trip points (a scan of the compression with OFFSET and TRIM_STEP
 linear at each value). The delay law is fitted by least squares of the
-delay against ln(V1/|v_od|) over the five overdrives other than 5 mV. At
+delay against ``ln(V1/|v_od|)`` over the five overdrives other than 5 mV. At
 each overdrive the slower of the two edges is used, with its overdrive
 taken beyond the fitted OFFSET as in the model. The model then runs in Icarus
 (benches/model_tb.sv around the model, with the fitted figures as
 parameters) on the same sequence of inputs and the same clock. error_pct
-is the larger of |model - transistor| / transistor at +5 mV (OUT rising)
+is the larger of ``|model - transistor| / transistor`` at +5 mV (OUT rising)
 and at -5 mV (OUT falling).
 
 13.2 Figures
@@ -1530,12 +1538,15 @@ The comp figures come from the transistor runs. The function benches time
 every decision that moves OUT from E1 on (benches/decision_times.inc, with
 known-answer tests) and print decision_max_ns and decision_min_ns. `signoff
 sim signoff/ember_latch.toml function_duty55 --corner ss_cold --samples 0`
-gave 3.03 ns as the slowest, and `signoff sim signoff/ember_latch.toml
+first gave 3.03 ns as the slowest, and `signoff sim signoff/ember_latch.toml
 function --corner ff_hot --samples 0` gave 0.76 ns as the fastest, for a
-300 mV input (extracted core, nominal devices). The maximum input delay of
-3.4 ns lies above the slowest by 0.37 ns, because a decision can still
-resolve shortly after CLK falls (2.75 ns at 55% duty), and the minimum of
-0.7 ns lies under the fastest. With 0.7 ns in place of the first estimate
+300 mV input (extracted core, nominal devices). In the CI run of commit
+7bc421e the slowest was 3.11 ns (function at ss_cold, 45% duty; 3.03 ns at
+55%) and the fastest 0.76 ns (function and function_duty55 at ff_hot). A
+calibration decision near zero overdrive can resolve after CLK falls, which
+is why the slowest lies past the high phase. The maximum input delay of
+3.4 ns lies above the slowest by 0.29 ns, and the minimum of 0.7 ns lies
+under the fastest. With 0.7 ns in place of the first estimate
 of 0.9 ns, `make flow` gave the same figures as in section 14.3, since the
 worst hold path runs from recal. Mismatch samples were not timed, as the
 calibrate bench does not include the decision timing.

@@ -150,11 +150,13 @@ Each held for the plan as it stood.
        calibrates and measures at one corner.
      - Risks offset_trimmed in use
      - The controller has a recalibration input (recal) that clears the
-       valid flag. The temperature and supply change that requires it must
-       come from a bench that calibrates at one extreme and measures at the
-       other.
-     - Drift bench, not built yet
-     - open (pending)
+       valid flag. The drift sweep calibrates at one end of the ranges and
+       measures at the other with the kept code; the supply moves the trip
+       point most (up to 6.98 mV after both changes at ss_cold). The
+       datasheet requires a recal after 0.1 V or 30 C of change.
+     - Drift sweep (`make drift`, outside CI, 20 samples at ss_cold and
+       ff_hot, extracted core; design notes, section 15)
+     - rule stated in the datasheet
    * - R12
      - No bench used the 45% duty cycle, where a macro that meets the delay
        row leaves a wider unresolved band than the budget.
@@ -170,11 +172,14 @@ Each held for the plan as it stood.
        comparator's output through the vote and the trim register can show
        positive slack while the silicon stores a wrong code.
      - Risks the flow rows
-     - The flow constrains comp with a maximum input delay of about 3.4 ns
-       and a minimum taken from the fastest ff_hot decision, both checked
-       against the transistor runs.
-     - Flow, not built yet
-     - open (pending)
+     - The SDC constrains comp with a maximum input delay of 3.4 ns, above
+       the slowest decision timed in the transistor runs (3.11 ns,
+       function at ss_cold), and a minimum of 0.7 ns, under the
+       fastest (0.76 ns, function at ff_hot). The area mapping of synthesis
+       keeps the comp path short enough (design notes, section 14).
+     - ``flow`` (rows flow_violations, flow_setup_slack, flow_hold_slack);
+       decision_max_ns and decision_min_ns of the function benches
+     - passes (setup slack 0.26 ns)
 
 4. Findings on the first cut
 ============================
@@ -239,6 +244,18 @@ the schematic, and the spec run of the fault check repeated them.
        13.1 mV at tt, 10.0 mV at ss_cold, 15.3 mV at ff_hot; on the drawn
        core 12.0, 9.5 and 13.8 mV
      - reported; fix open (a change of stage 1)
+   * - R17
+     - 5 mV decisions stop at low input common mode and the delay row is
+       lost near it, and nothing states the usable range.
+     - Minor (the specification fixes 0.9 V)
+     - The range is measured and stated in the datasheet. On the drawn
+       core the delay row holds at every corner from 0.8 V to 0.9 V and
+       5 mV decisions at code 0 from 0.7 V to 1.1 V; at ss_cold the
+       untrimmed offset rises past 5 mV above 1.1 V, which the first
+       estimate (0.64 V to 1.6 V, schematic of the first cut) did not show.
+     - Common-mode sweep (`make common-mode`, outside CI; design notes,
+       section 12)
+     - range stated in the datasheet
 
 5. Findings of the controller bench
 ===================================

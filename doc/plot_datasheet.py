@@ -15,15 +15,11 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from command_deck import figures  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+plt = None
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (5.0, 3.4)
 
@@ -75,6 +71,9 @@ def plot_delay(run, out):
         axes.semilogx(line, [t0 + tau * math.log(1e3 / level) for level in line], "-", color=COLOURS[corner],
                       label=f"{corner}, model")
     axes.axhline(2.2, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xticks(levels)
+    axes.set_xticklabels([f"{level:g}" for level in levels])
+    axes.minorticks_off()
     axes.set_xlabel("Overdrive (mV)")
     axes.set_ylabel("CLK to OUT (ns)")
     axes.legend(fontsize=7)
@@ -134,9 +133,15 @@ def plot_trim(run, out):
 
 
 def main():
+    global plt
     if len(sys.argv) != 3:
         print(__doc__)
         return 2
+
+    # Only the drawing needs matplotlib, so the readers can be tested without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     plot_delay(run, out)
     plot_offset(run, out)

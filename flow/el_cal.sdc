@@ -9,7 +9,7 @@ current_design el_cal
 # -----------------------------------------------------------------------------
 
 set clock_period      5.0     ;# ns, 200 MHz
-set comp_delay_max    3.4     ;# ns, past the slowest decision seen, 3.03 ns at ss_cold, 55% duty
+set comp_delay_max    3.4     ;# ns, past the slowest decision seen, 3.11 ns at ss_cold
 set comp_delay_min    0.7     ;# ns, under the fastest decision seen, 0.76 ns at ff_hot
 set input_delay_max   1.0     ;# ns, rst_n, en and recal from the system logic
 set input_delay_min   0.1     ;# ns, same ports, earliest change

@@ -567,7 +567,31 @@ def check_missing_list(folder):
     return ""
 
 
+
+sys.path.insert(0, str(ROOT / "doc"))
+import plot_datasheet  # noqa: E402
+
+
+def check_plot_readers(folder):
+    text = "delay_4mv_ns = 2.1\ndelay_5mv_rise_ns = 1.9\ndelay_50mv_ns = 1.6\ndelay_10mv_ns = 1.8\n"
+    found = plot_datasheet.overdrives(text)
+    if found != [4.0, 10.0, 50.0]:
+        return f"overdrives {found}, expected [4, 10, 50] without the 5 mV edge figures"
+    bench = folder / "calibrate"
+    for number in (10, 2, 1):
+        (bench / f"tt_sample_{number}").mkdir(parents=True)
+        (bench / f"tt_sample_{number}" / "run.log").write_text(f"offset_mv = {number * 0.5}\n")
+    values = [plot_datasheet.figure(run, "offset_mv") for run in plot_datasheet.samples(bench, "tt")]
+    if values != [0.5, 1.0, 5.0]:
+        return f"samples read as {values}, expected in sample order [0.5, 1.0, 5.0]"
+    try:
+        plot_datasheet.samples(bench, "ff_hot")
+    except RuntimeError:
+        return ""
+    return "a corner with no samples was accepted"
+
 TESTS = {
+    "plot readers take overdrives and samples in order, and fail on none": check_plot_readers,
     "trip search finds +3.3 mV": check_trip(3.3),
     "trip search finds -7.1 mV": check_trip(-7.1),
     "trip search fails outside its window": check_trip_outside,

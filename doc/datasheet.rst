@@ -1,0 +1,545 @@
+======================================
+EMBER-LATCH comparator macro datasheet
+======================================
+
+1. Description
+==============
+
+EMBER-LATCH is a self-calibrating clocked comparator for SKY130 at 1.8 V. It
+makes one decision at every rising clock edge at up to 200 MHz and holds it
+on OUT for the whole period. The analog macro (ember_latch) is a three-stage
+dynamic comparator: a double-tail current-sense first stage with its tail
+and input pair stacked, a cross-coupled latch, and an SR output latch that
+leaves OUT unchanged when the latch has not resolved. Its offset is removed
+by a sign-magnitude bank of switched nfet_01v8 MOS capacitors on the first
+stage's outputs (a sign bit and four binary-weighted bits, and a half unit
+that makes the search round). CMOS transmission gates short both inputs to
+VCM during calibration.
+
+The controller (el_cal) runs a successive-approximation search over the trim
+code with a majority of three decisions for each bit, keeps the code
+through power-down and raises READY at the edge whose decision is the first
+valid one. It is synthesised to sky130_fd_sc_hd cells by the stock OpenROAD
+flow. The core of the macro (the three stages, the trim bank and the clock
+gate) is drawn, and every figure of the macro below comes from its
+extracted netlist unless the table says otherwise.
+
+2. Pins and ports
+=================
+
+The analog macro has the following pins (ip/ember_latch.spice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - Differential input, 0.9 V common mode
+   * - VCM
+     - input
+     - Level that CAL shorts both inputs to
+   * - CLK
+     - input
+     - Clock, a decision at each rising edge, 45% to 55% duty
+   * - PD
+     - input
+     - Power-down, latched while CLK is low; high stops the gated clock
+   * - CAL
+     - input
+     - Calibration: shorts the inputs to VCM and turns on the half unit
+   * - TRIM_S, TRIM_M3 to TRIM_M0
+     - input
+     - Trim sign and magnitude; TRIM_S high moves the trip point up
+   * - OUT, OUTB
+     - output
+     - Decision; OUT is high when V(INP) - V(INN) exceeds the trip point
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+
+The controller has the following ports (rtl/el_cal.sv). trim[4:0] drives
+{TRIM_S, TRIM_M3, TRIM_M2, TRIM_M1, TRIM_M0}.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - The macro's CLK
+   * - rst_n
+     - input
+     - Asynchronous reset, active low: code and valid flag cleared, pd high,
+       cal low, trim 0, ready low
+   * - en
+     - input
+     - Enable; low powers the macro down at the next edge and keeps the code
+   * - recal
+     - input
+     - Clears the kept code, so the next enable calibrates again
+   * - comp
+     - input
+     - The macro's OUT
+   * - pd, cal, trim[4:0]
+     - output
+     - To PD, CAL and the trim pins of the macro
+   * - ready
+     - output
+     - High from the edge whose decision is the first valid one
+
+3. Operating conditions
+=======================
+
+The following table gives the conditions under which every figure of
+section 4 holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -40 C to 85 C
+   * - Input common mode
+     - 0.9 V (section 8.3 gives the measured range)
+   * - Clock
+     - 200 MHz, 45% to 55% duty, driven through a sky130_fd_sc_hd__clkbuf_4
+   * - Sources
+     - 1 kohm on INP, INN and VCM, equal on both inputs, 100 ps edges
+   * - OUT load
+     - sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__buf_1 and 2 fF of wire
+   * - Corners of the figures
+     - tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V,
+       85 C); offsets over 20 fixed-seed mismatch samples at each
+
+4. Characteristics
+==================
+
+The following table gives every row of the specification and of the
+project, with its limit, the worst figure over the corners and where it
+occurs. The figures come from `signoff run signoff/ember_latch.toml` and
+`signoff run signoff/el_core.toml` in the CI run of commit 7bc421e (.ci/run on
+a clean clone, 8 cores). "Extracted" means the drawn core's extracted
+netlist (capacitance only) with the schematic input switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Wrong decisions after calibration (function, function_tt)
+     - 0
+     - 0
+     - every corner
+     - extracted, controller co-simulated
+   * - Clocks from enable to READY (ready)
+     - at most 32
+     - 22
+     - every corner
+     - extracted, controller co-simulated
+   * - Wrong 5 mV decisions at the second edge after power-down (wake)
+     - 0
+     - 0
+     - every corner
+     - extracted, controller co-simulated
+   * - Offset after calibration (offset_trimmed)
+     - within +-4 mV
+     - -1.04 to +2.59 mV
+     - ss_cold sample 12
+     - extracted, 60 samples
+   * - Offset after calibration, stretch (offset_trimmed_2mv)
+     - within +-2 mV
+     - 8 of 60 samples outside, worst 2.59 mV
+     - ss_cold
+     - extracted, 60 samples
+   * - Offset before calibration, reported (offset_untrimmed)
+     - none
+     - -10.3 to +9.6 mV
+     - 60 samples
+     - extracted
+   * - Trim range, smaller sign (trim_range)
+     - at least 25 mV
+     - 26.5 mV
+     - ss_cold (34.3 mV tt, 39.8 mV ff_hot)
+     - extracted
+   * - Trim step, mean, reported (trim_lsb)
+     - none
+     - 1.77 to 2.66 mV
+     - ss_cold to ff_hot
+     - extracted
+   * - Delay, CLK to OUT at 5 mV (delay)
+     - at most 2.2 ns
+     - 2.10 ns
+     - ss_cold (1.38 ns tt, 1.15 ns ff_hot)
+     - extracted
+   * - Delay of the drawn core alone (core_delay, el_core)
+     - at most 2.2 ns
+     - 2.10 ns
+     - ss_cold
+     - extracted
+   * - Active power at 200 MHz, worst trim code (power)
+     - at most 120 uW
+     - 119.0 uW
+     - tt
+     - extracted
+   * - Power-down current (sleep_current)
+     - at most 100 nA
+     - 4.8 nA
+     - ff_hot
+     - extracted
+   * - Input-referred noise, stretch (noise)
+     - below 600 uV
+     - 341 uV
+     - ff_hot
+     - schematic stage 1, .noise estimate
+   * - Model delay at 5 mV against the transistors (model)
+     - within 20%
+     - 7.4%
+     - ss_cold (4.2% tt, 3.7% ff_hot)
+     - model against extracted
+   * - Failed checks of the controller bench (logic_bench)
+     - 0
+     - 0 (16 listed misses)
+     - 179 cases
+     - model and RTL, Icarus
+   * - Unknown outputs after reset (logic_reset)
+     - 0
+     - 0
+     - 90 checks
+     - RTL, Icarus
+   * - Routing and DRC violations of the controller (flow_violations)
+     - 0
+     - 0
+     - routed
+     - OpenROAD flow
+   * - Worst setup slack, 5% derate (flow_setup_slack)
+     - at least 0
+     - 0.264 ns
+     - slow corner, comp to trim[2]
+     - OpenROAD flow
+   * - Worst hold slack, 5% derate (flow_hold_slack)
+     - at least 0
+     - 0.161 ns
+     - fast corner, recal to valid
+     - OpenROAD flow
+   * - Wrong decisions at 55% duty, project row (function_duty55)
+     - 0
+     - 0
+     - every corner
+     - extracted, controller co-simulated
+   * - Input switch on-resistance at 0.9 V, project row (switch_ron)
+     - at most 5 kohm
+     - 1.03 kohm
+     - ss_cold
+     - schematic switches
+   * - Input pin capacitance at 10 MHz, reported (input_cap)
+     - none
+     - 160.4 fF
+     - ff_hot, evaluation
+     - extracted
+   * - Kick on one input pin through 1 kohm, reported (kick)
+     - none
+     - 68.4 mV
+     - ff_hot
+     - extracted
+   * - Kick across the pins, reported (kick_diff)
+     - none
+     - 2.3 mV
+     - ff_hot
+     - extracted
+   * - Trip shift with INN through 10 ohm, reported (unequal_sources_shift)
+     - none
+     - 13.8 mV
+     - ff_hot (12.0 mV tt, 9.5 mV ss_cold)
+     - extracted
+
+Stretch rows gate nothing and are printed. The noise row is an estimate from
+.noise of stage 1 at its integration point, because ngspice has no periodic
+noise analysis. Every row of the table is met; the stretch row on the
+offset after calibration misses at some samples (section 6).
+
+5. Calibration, READY and power-down
+====================================
+
+5.1 Calibration
+---------------
+
+The controller samples comp at each rising edge, so it sees the decision of
+the previous edge. A trim or CAL change made at an edge corrupts that
+edge's decision, so each bit skips one decision and takes three with the
+same code. The following table gives the sequence, counted from E0, the
+first edge at which en is sampled high with no valid code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges
+     - Action
+   * - E0
+     - pd low, cal high, code 0 with the half unit of the D+ bank on
+   * - E1 to E3, read at E2 to E4
+     - Sign test; a majority of ones sets TRIM_S
+   * - E4, E8, E12, E16
+     - Trial of TRIM_M3, TRIM_M2, TRIM_M1, TRIM_M0; each is kept when the
+       majority of its three decisions equals the sign test's result
+   * - E20
+     - Final code, cal low; the decision of E20 is discarded
+   * - E21
+     - READY high; the decision of E21 is the first valid one
+
+READY rises at E21, 22 edges with en high after enable, against the
+specification's 32 clocks. Because the half unit biases every trial by half
+a step against the trim and is switched off with CAL, the search rounds.
+
+5.2 Power-down and wake
+-----------------------
+
+When en falls, pd rises at the next edge, READY falls and the code and its
+valid flag are kept. The clock may then stop low. When en rises again with
+a valid code, pd falls at the first edge E1, the clock gate first fires at
+E2, READY rises at E2 and the decision of E2 is the first valid one (the
+specification's second edge). OUT holds the last decision from before
+power-down until then. If en falls during calibration, the search is
+abandoned and the next en starts it again. The power-down current is given
+in section 4.
+
+5.3 Recalibration
+-----------------
+
+The kept code does not follow temperature and supply. The drift sweep
+(`make drift`, extracted core, 20 samples each at ss_cold and ff_hot)
+calibrated at one end of the ranges and measured the trip point at the
+other with the kept code. The following table gives the largest residual
+over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change after calibration
+     - ss_cold (calibrated at -40 C, 1.62 V)
+     - ff_hot (calibrated at 85 C, 1.98 V)
+   * - None
+     - 2.61 mV
+     - 2.31 mV
+   * - Temperature over the whole range
+     - 3.64 mV
+     - 3.02 mV
+   * - Supply, 0.36 V
+     - 5.48 mV (5 of 20 samples past 4 mV)
+     - 2.67 mV
+   * - Both
+     - 6.98 mV (5 of 20 samples past 4 mV)
+     - 4.72 mV (1 of 20 samples past 4 mV)
+
+The supply moves the trip point by up to about 11 mV/V and the temperature
+by up to about 40 uV/C. The code must therefore be renewed (recal, then en)
+after the supply has changed by 0.1 V or the temperature by 30 C since
+calibration, the changes at which the worst calibrated residual of 2.6 mV
+reaches 4 mV at those rates. The sweep's figures and the derivation are in
+the design notes, section 15.
+
+6. Offset and trim
+==================
+
+The following figure gives the trip point of each mismatch sample before
+calibration (offset_raw bench, code 0, open markers) and after calibration,
+power-down and wake (calibrate bench, filled markers), at each corner. The
+two benches are separate runs with the same seeds, whose mismatch draws are
+not paired sample by sample.
+
+.. image:: offset_samples.png
+
+The following figure gives the shift of the trip point against the trim
+code: the transistor trip points of the model bench at codes -15, 0, +1 and
++15 and the fitted trim law of the model, at each corner.
+
+.. image:: trim_law.png
+
+The trim step grows from ss_cold to ff_hot with I_D/g_m of the input pair,
+and the law is compressed at high codes. The half unit is not compressed,
+so at the top codes it exceeds half the local step and the residual can
+exceed half a step there (design review, R18). The residual budget is half
+the local step, the unresolved band and the mismatch of the units.
+
+7. Delay and the model
+======================
+
+The following figure gives the delay from CLK to OUT against overdrive at
+each corner, for the transistors (the slower of the two output edges, model
+bench) and for the real-number model (model/el_comparator.sv) with the
+parameters fitted in the same run.
+
+.. image:: delay_overdrive.png
+
+The model takes its decision at each rising edge while the clock-gate latch
+holds PD low, on v_od = V(INP) - V(INN) - v_trip, where v_trip is the
+offset plus the compressed trim law f(k) = TRIM_STEP k / (1 + c k) of the
+units k on D+, less that of the units on D-. OUT follows after t_0 + tau
+``ln(1 V / |v_od|)``, and a decision that has not resolved when CLK falls
+(v_od = 0 included) leaves OUT as it was. The following table gives the
+fitted parameters and the comparison with the transistors at 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - T0
+     - 0.822 ns
+     - 0.871 ns
+     - 0.756 ns
+   * - TAU
+     - 0.1045 ns
+     - 0.2311 ns
+     - 0.0755 ns
+   * - OFFSET
+     - -0.199 mV
+     - +0.420 mV
+     - -0.049 mV
+   * - TRIM_STEP
+     - 2.874 mV
+     - 2.117 mV
+     - 3.467 mV
+   * - TRIM_COMPRESSION
+     - 0.0170
+     - 0.0131
+     - 0.0203
+   * - Transistors at 5 mV, OUT rising and falling
+     - 1.316, 1.382 ns
+     - 1.971, 2.095 ns
+     - 1.114, 1.154 ns
+   * - Model at 5 mV, OUT rising and falling
+     - 1.371, 1.380 ns
+     - 2.116, 2.077 ns
+     - 1.155, 1.156 ns
+   * - error_pct (limit 20%)
+     - 4.2%
+     - 7.4%
+     - 3.7%
+
+The model follows the slower output edge. Its unresolved band at ss_cold
+(inputs below about 2.6 mV left undecided at 45% duty) is wider than that
+of the extracted core, which still decides 1 mV after the falling edge, so
+the model is conservative there.
+
+8. Inputs
+=========
+
+8.1 Input capacitance and kickback
+----------------------------------
+
+The input pins carry the gates of the input pair through the series
+switches. The following table gives the reported figures (input_cap and
+kick benches, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - Input capacitance of one pin, 10 MHz, CLK low or high
+     - 160.4 fF
+     - ff_hot (140 to 160 fF over the corners)
+   * - Kick on one pin through 1 kohm
+     - 68.4 mV
+     - ff_hot (31.7 mV at ss_cold)
+   * - Kick across the pins through 1 kohm
+     - 2.3 mV
+     - ff_hot
+
+The kick is mostly common mode, so equal source impedances keep the trip
+point in place.
+
+8.2 Unequal source impedances
+-----------------------------
+
+Calibration shorts the inputs to VCM through the shunt gates and never sees
+the sources. With INP through 1 kohm and INN through 10 ohm, the common-mode
+kick becomes differential, and the trip point after calibration moves by
+9.5 to 13.8 mV over the corners (unequal_sources bench, reported row). Sources must therefore be
+matched within a small fraction of 1 kohm, or the trip point must be
+calibrated out by the user's system.
+
+8.3 Input common-mode range
+---------------------------
+
+The specification fixes 0.9 V. The common-mode sweep (`make common-mode`,
+extracted core, nominal devices, code 0) ran the delay bench (+5 mV and -5
+mV decisions) and the offset bench at common modes from 0.55 V to 1.7 V.
+The delay row holds at every corner from 0.8 V to 0.9 V, and 5 mV
+decisions at code 0 are right at every corner from 0.7 V to 1.1 V. At tt
+and ff_hot both hold from 0.65 V to 1.7 V. At ss_cold the delay is 2.53 ns
+at 0.7 V and 2.30 ns at 1.0 V, and above 1.1 V the untrimmed offset rises
+past 5 mV (7.2 mV at 1.2 V). Only the points named were run. The design
+notes (section 12) give every figure.
+
+9. Controller implementation
+============================
+
+The controller goes through the stock OpenROAD flow on sky130hd (`make
+flow`, flow/run.sh), timed at the kit's ss_n40C_1v60 and ff_n40C_1v95
+Liberty with a 5% derate. comp is constrained with a maximum input delay of
+3.4 ns, above the slowest decision timed in the transistor runs (3.11 ns,
+function at ss_cold), and a minimum of 0.7 ns, under the
+fastest (0.76 ns, function at ff_hot, 300 mV). The following table gives
+the flow's figures in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Routing, antenna, slew, capacitance and fanout violations
+     - 0
+   * - Worst setup slack (slow corner)
+     - 0.264 ns
+   * - Worst hold slack (fast corner)
+     - 0.161 ns
+   * - Standard cells (fill excluded)
+     - 183
+   * - Core area
+     - 2432 um^2
+
+The controller's self-checking bench (tb/el_cal_tb.sv, 179 cases) runs it
+in Icarus around the model with the fitted parameter sets of the three
+corners. It finds no failed check. Sixteen cases are listed as known misses
+of the residual bound near the top codes, where the uncompressed half unit
+exceeds half the local step; their residuals stay within 3.5 mV. The reset
+test finds no unknown output.
+
+10. Layout
+==========
+
+The core is drawn by layout/el_core.py (klayout.db) and measures 40.3 by
+38.1 um (1532 um^2), with 187.9 fF of extracted wiring capacitance. Stage 1
+with the mirrored trim banks and their decoders sits at the bottom, and
+stages 2 and 3 sit on the centre line above it with the clock gate on their
+right. The input pair is a common-centroid ABBA quad with dummies at both
+ends, stages 2 and 3 are mirror images about the centre line, and the D+
+and D- banks and their risers are mirror images. The core passes the
+KLayout deck and Magic's full rules with no error and matches its
+schematic in LVS.
+
+.. image:: el_core_layout.png
+
+11. Plots
+=========
+
+doc/offset_samples.png, doc/trim_law.png and doc/delay_overdrive.png are
+generated by doc/plot_datasheet.py (`make plots`) from the figures that the
+benches printed in the run folder of `signoff run
+signoff/ember_latch.toml`, here the CI run of commit 7bc421e. The layout
+picture is generated by layout/plot_layout.py (`make plot`) from the GDS.

@@ -52,96 +52,84 @@ clears the retained code, so the next enable calibrates again.
 
 ## 3. Results
 
-The following table gives the figures of `signoff run
-signoff/ember_latch.toml` in the CI run of commit 6aa3c12 (.ci/run on a
-clean clone, 8 cores). Every figure comes from the extracted
-core (capacitance only) with the schematic input switches, at the corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C); the offsets
-come from 20 fixed-seed mismatch samples at each corner.
+The datasheet (doc/datasheet.rst) gives the macro's characteristics, its
+timing, the recalibration rule, the input range and the layout. The
+following table repeats its table of every row. The figures come from
+`signoff run signoff/ember_latch.toml` and `signoff run signoff/el_core.toml`
+in the CI run of commit 7bc421e (.ci/run on a clean clone, 8 cores, 21.6
+minutes of wall time and 150 core-minutes of CPU time). "Extracted" means
+the drawn core's extracted netlist (capacitance only) with the schematic
+input switches, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C) and ff_hot (ff, 1.98 V, 85 C); the offsets come from 20 fixed-seed
+mismatch samples at each corner. Both configurations gave SIGNOFF PASS, and
+the three planted faults (trim_bit3_weight and stage1_tail_width in the
+circuit, vote_from_last_decision in the controller) and the layout fault
+half_unit_steering were caught.
 
-| Row | Specification | Worst figure | Where |
-|---|---|---|---|
-| Wrong decisions after calibration | 0 | 0 | every corner |
-| Clocks from enable to READY | at most 32 | 22 | every corner |
-| Wrong 5 mV decisions at the second edge after power-down | 0 | 0 | every corner |
-| Offset after calibration | within +-4 mV | -1.04 to +2.59 mV | ss_cold, 60 samples |
-| Offset after calibration (stretch) | within +-2 mV | 8 of 60 samples outside, worst 2.59 mV | 6 at ss_cold, 2 at ff_hot |
-| Offset before calibration (reported) | none | -10.3 to +9.6 mV | 60 samples |
-| Trim range, smaller sign | at least 25 mV | 26.5 mV | ss_cold |
-| Trim step, mean (reported) | none | 1.77 to 2.66 mV | ss_cold to ff_hot |
-| Delay, clock edge to OUT, 5 mV | at most 2.2 ns | 2.10 ns | ss_cold |
-| Active power, 200 MHz, worst trim code | at most 120 uW | 119.0 uW | tt, worse of codes +15 and -15 |
-| Power-down current | at most 100 nA | 4.8 nA | ff_hot |
-| Input-referred noise, estimate from .noise of stage 1 (stretch) | below 600 uV | 341 uV | ff_hot, schematic stage 1 |
-| Wrong decisions at 55% duty (project row) | 0 | 0 | every corner |
-| Input switch on-resistance (project row) | at most 5 kohm | 1.03 kohm | ss_cold, schematic switches |
-| Input pin capacitance, 10 MHz (reported) | none | 160.4 fF | ff_hot, evaluation |
-| Kick on one input pin through 1 kohm (reported) | none | 68.4 mV | ff_hot |
-| Kick across the pins (reported) | none | 2.3 mV | ff_hot |
-| Trip shift with INN through 10 ohm (reported) | none | 13.8 mV | ff_hot |
-
-The following table gives the drawn core's own figures, from `signoff run
-signoff/el_core.toml` in the same run (extracted core alone, driven through
-the schematic input switches and a kit clock buffer).
-
-| Figure | Limit | Value | Where |
-|---|---|---|---|
-| core_delay, CLK to OUT at 5 mV | at most 2.2 ns | 2.10 ns | ss_cold (1.39 ns at tt, 1.16 ns at ff_hot) |
-| DRC, KLayout deck and Magic's full rules | 0 errors | 0 | |
-| LVS against ip/el_core.spice | match | match | |
-| Area, el_core.area_um2 | none | 1532 um^2 | 40.3 by 38.1 um |
-| Wiring capacitance, el_core.wiring_fF | none | 187.9 fF | capacitance only |
-| Planted layout fault half_unit_steering | caught | caught by lvs | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Wrong decisions after calibration (function, function_tt) | 0 | 0 | every corner | extracted, controller co-simulated |
+| Clocks from enable to READY (ready) | at most 32 | 22 | every corner | extracted, controller co-simulated |
+| Wrong 5 mV decisions at the second edge after power-down (wake) | 0 | 0 | every corner | extracted, controller co-simulated |
+| Offset after calibration (offset_trimmed) | within +-4 mV | -1.04 to +2.59 mV | ss_cold sample 12 | extracted, 60 samples |
+| Offset after calibration, stretch (offset_trimmed_2mv) | within +-2 mV | 8 of 60 samples outside, worst 2.59 mV | ss_cold | extracted, 60 samples |
+| Offset before calibration, reported (offset_untrimmed) | none | -10.3 to +9.6 mV | 60 samples | extracted |
+| Trim range, smaller sign (trim_range) | at least 25 mV | 26.5 mV | ss_cold (34.3 mV tt, 39.8 mV ff_hot) | extracted |
+| Trim step, mean, reported (trim_lsb) | none | 1.77 to 2.66 mV | ss_cold to ff_hot | extracted |
+| Delay, CLK to OUT at 5 mV (delay) | at most 2.2 ns | 2.10 ns | ss_cold (1.38 ns tt, 1.15 ns ff_hot) | extracted |
+| Delay of the drawn core alone (core_delay, el_core) | at most 2.2 ns | 2.10 ns | ss_cold | extracted |
+| Active power at 200 MHz, worst trim code (power) | at most 120 uW | 119.0 uW | tt | extracted |
+| Power-down current (sleep_current) | at most 100 nA | 4.8 nA | ff_hot | extracted |
+| Input-referred noise, stretch (noise) | below 600 uV | 341 uV | ff_hot | schematic stage 1, .noise estimate |
+| Model delay at 5 mV against the transistors (model) | within 20% | 7.4% | ss_cold (4.2% tt, 3.7% ff_hot) | model against extracted |
+| Failed checks of the controller bench (logic_bench) | 0 | 0 (16 listed misses) | 179 cases | model and RTL, Icarus |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | 90 checks | RTL, Icarus |
+| Routing and DRC violations of the controller (flow_violations) | 0 | 0 | routed | OpenROAD flow |
+| Worst setup slack, 5% derate (flow_setup_slack) | at least 0 | 0.264 ns | slow corner, comp to trim[2] | OpenROAD flow |
+| Worst hold slack, 5% derate (flow_hold_slack) | at least 0 | 0.161 ns | fast corner, recal to valid | OpenROAD flow |
+| Wrong decisions at 55% duty, project row (function_duty55) | 0 | 0 | every corner | extracted, controller co-simulated |
+| Input switch on-resistance at 0.9 V, project row (switch_ron) | at most 5 kohm | 1.03 kohm | ss_cold | schematic switches |
+| Input pin capacitance at 10 MHz, reported (input_cap) | none | 160.4 fF | ff_hot, evaluation | extracted |
+| Kick on one input pin through 1 kohm, reported (kick) | none | 68.4 mV | ff_hot | extracted |
+| Kick across the pins, reported (kick_diff) | none | 2.3 mV | ff_hot | extracted |
+| Trip shift with INN through 10 ohm, reported (unequal_sources_shift) | none | 13.8 mV | ff_hot (12.0 mV tt, 9.5 mV ss_cold) | extracted |
 
 The power and delay rows hold with little margin (0.8% and 4.5%), and the
-trim range at ss_cold by 1.5 mV. The noise row simulates the schematic of
-stage 1 alone, as its bench instances el_preamp, and the switch row the
-schematic switches. The planted circuit fault trim_bit3_weight is caught by
-trim_range in the same run. The design notes give the reasons and the
-options tried (doc/design_notes.rst, sections 2.10 to 2.13). The input pins'
-capacitance, their kick and the shift of the trip point with unequal source
-impedances are reported without a limit; their reduction needs a change of
-stage 1, which is not made yet.
+trim range at ss_cold by 1.5 mV. The stretch row on the offset after
+calibration misses at 8 of 60 samples. The input pins' capacitance, their
+kick and the shift of the trip point with unequal source impedances are
+reported without a limit; their reduction needs a change of stage 1, which
+is not made. The controller bench lists 16 sweep cases as known misses of
+its residual bound, where the uncompressed half unit exceeds half the
+local step (design review, finding R18); each stays within 3.5 mV.
 
-The model row was added after that run. `signoff sim signoff/ember_latch.toml
-model --corner CORNER --samples 0` fits the real-number model to the
-extracted core at each corner and gives a model delay at 5 mV within 4.2%,
-7.4% and 3.7% of the transistors at tt, ss_cold and ff_hot (limit 20%). The
-design notes give its figures and its limits (section 13). The second
-circuit fault, stage1_tail_width, halves the stage 1 tail, moves the
-model's T0 and TAU and takes the delay at ss_cold to 2.26 ns in the fault
-check's run of the patched copy, against 2.2 ns. The fault check's verdict
-was not reached (section 8 of the design notes).
+Two sweeps too long for CI were run once and are recorded in the datasheet
+and the design notes: the drift of the kept code with temperature and
+supply (`make drift`), from which the datasheet requires a recalibration
+after 0.1 V or 30 C of change, and the input common-mode range (`make
+common-mode`), over which the delay row holds at every corner from 0.8 V to
+0.9 V.
 
-The picture below shows the drawn core (doc/el_core_layout.png, made by `make
-plot` with layout/plot_layout.py from the GDS): stage 1 with the mirrored
-trim banks and decoders at the bottom, stages 2 and 3 on the centre line
-above it and the clock gate on their right.
+The picture below shows the drawn core (doc/el_core_layout.png, made by
+`make plot` with layout/plot_layout.py from the GDS). The datasheet's
+curves (doc/delay_overdrive.png, doc/offset_samples.png, doc/trim_law.png)
+are made by `make plots` with doc/plot_datasheet.py from the printed
+figures of the same CI run.
 
 ![Drawn core](doc/el_core_layout.png)
 
-The controller's bench, its reset test and the logic fault are built and
-run in Icarus around the real-number model (`make logic`), with the model's
-parameter sets fitted to the extracted core at ss_cold, tt and ff_hot. The
-reset test finds no unknown output. In `signoff sim signoff/ember_latch.toml
-logic` (model and RTL, no transistors) the bench finds no fault in the
-controller and meets its row with failures = 0 in 179 cases. It lists 16
-sweep cases as known misses, whose residual exceeds half the step below the
-code because the half unit is not compressed (at most 1.668 mV at ff_hot,
-and 3.481 mV at ss_cold with the model's unresolved band, all within
-4 mV). The logic fault gives failures = 2 (doc/design_notes.rst, sections
-8 and 11). The flow rows and the other open parts are listed, with their
-reasons, in signoff/pending, which CI prints, so the verdict is SIGNOFF
-OPEN.
-The design notes record the corner crossings (run on the schematic core),
-the CPU time of each bench and of CI, and the review of the plan and of the
-first cut is in doc/design_review.rst.
+The design notes (doc/design_notes.rst) record every design failure with
+its cause and fix, the corner crossings, the model, the controller bench,
+the flow, the sweeps and the CPU time; the review of the plan and of the
+first cut is in doc/design_review.rst. signoff/pending, which CI prints,
+holds no open item.
 
 ## 4. Set-up
 
 The tools come with the machine image: ngspice 45 with XSPICE, Icarus
 Verilog, KLayout's Python module (`$PYTHON_EXE`; .ci/run installs the klayout
-package from PyPI where it is missing), Magic and Netgen, the SKY130 PDK under
+package from PyPI where it is missing), Magic and Netgen, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
 `$PDK_ROOT` and the `signoff` command, which the project requires. From a
 clean clone:
 
@@ -149,7 +137,12 @@ clean clone:
 make build      # compiles the controller for co-simulation, draws build/gds/el_core.gds
 make test       # own tests, signoff run on each configuration, open items
 make plot       # redraws doc/el_core_layout.png from the GDS
+make plots      # redraws the datasheet's curves from build/signoff/ember_latch (needs matplotlib)
+make logic      # controller bench and reset test in Icarus
+make flow       # controller through the OpenROAD flow into build/flow
 make crossings  # shortest bench of each block at the crossings of the ranges (not in CI)
+make drift      # drift of the kept code with temperature and supply (not in CI)
+make common-mode  # delay and offset over the input common mode (not in CI)
 ```
 
 `make demo` runs the whole circuit at tt once and prints the clocks to READY,
