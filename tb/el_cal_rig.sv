@@ -256,20 +256,16 @@ module el_cal_rig #(
     held    = 0;
   endtask
 
-  task automatic check(input bit ok, input string what);
+  // A missed residual bound is counted apart, since it is the only check
+  // that a listed case may miss
+  task automatic check(input bit ok, input string what, input bit residual_bound = 1'b0);
     checks = checks + 1;
     if (!ok) begin
-      misses = misses + 1;
-      notes  = {notes, "; ", what};
-    end
-  endtask
-
-  // The residual bound is the only check that a listed case may miss
-  task automatic check_bound(input bit ok, input string what);
-    checks = checks + 1;
-    if (!ok) begin
-      bound_misses = bound_misses + 1;
-      notes        = {notes, "; ", what};
+      if (residual_bound)
+        bound_misses = bound_misses + 1;
+      else
+        misses = misses + 1;
+      notes = {notes, "; ", what};
     end
   endtask
 
@@ -401,8 +397,8 @@ module el_cal_rig #(
       check(code[3:0] == 4'd15 && code[4] == (OFFSET < 0.0),
             $sformatf("offset beyond the trim range ends at %s", code_text(code)));
     else begin
-      check_bound(residual <= bound && residual >= -bound,
-                  $sformatf("residual %.3f mV beyond %.3f mV", residual * 1.0e3, bound * 1.0e3));
+      check(residual <= bound && residual >= -bound,
+            $sformatf("residual %.3f mV beyond %.3f mV", residual * 1.0e3, bound * 1.0e3), 1'b1);
       check(residual <= SPEC_LIMIT && residual >= -SPEC_LIMIT,
             $sformatf("residual %.3f mV beyond the specification's %.1f mV", residual * 1.0e3,
                       SPEC_LIMIT * 1.0e3));
