@@ -5,18 +5,20 @@
 """Turns a bench deck into one that a command bench can run itself.
 
 signoff gives a command bench a header (models, temperature, seed, vdd) and
-the netlist of its cells, but no kit cells and no inlined includes, so both
-are added here. The macro's own files under ip/ are never read: the cells
-come from the netlist, which holds the extracted core where it is drawn.
+the netlist of the cells that the bench lists, kit cells included, but no
+inlined includes, so those are added here. The macro's own files under ip/
+are never read: the cells come from the netlist, which holds the extracted
+core where it is drawn.
 """
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+sys.path.insert(0, str(ROOT / "model"))
+from fit import read_all as figures  # noqa: E402,F401
 
 
 def inline(path, skip_ip=True):
@@ -39,25 +41,12 @@ def macro_subcircuit():
     return inline(ROOT / "ip" / "ember_latch.spice")
 
 
-def kit_cells(text):
-    """The kit cells that text instantiates, copied from the kit's netlist."""
-    names = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)))
-    library = KIT_CELLS.read_text()
-    cells = []
-    for name in names:
-        found = re.search(rf"(?ms)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library)
-        if not found:
-            raise RuntimeError(f"kit cell {name} is not in {KIT_CELLS}")
-        cells.append(found.group(0))
-    return "\n".join(cells)
-
-
 def assemble(title, body):
-    """A whole deck: title, signoff's header and cells, kit cells, the body."""
+    """A whole deck: title, signoff's header and cells, the macro, the body."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     body = body.replace("$ROOT", str(ROOT))
-    return "\n".join([title, header, netlist, macro_subcircuit(), kit_cells(body), body, ".end", ""])
+    return "\n".join([title, header, netlist, macro_subcircuit(), body, ".end", ""])
 
 
 def run(deck_text, name):
@@ -73,11 +62,3 @@ def run(deck_text, name):
     if done.returncode != 0 or problems:
         raise RuntimeError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(problems[:3]))
     return output
-
-
-def figures(output, name):
-    """Every value printed as 'name = number', in order; none raises."""
-    found = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", output)
-    if not found:
-        raise RuntimeError(f"{name} was not printed")
-    return [float(value) for value in found]

@@ -3,6 +3,7 @@
 # drift_bench.py  Trimmed trip point away from the calibration corner
 # =============================================================================
 import os
+import re
 import sys
 
 from command_deck import ROOT, assemble, figures, inline, run
@@ -35,6 +36,23 @@ def held_pins(code):
     return "\n".join(["* Code held at the controller's drivers"] + sources + drivers)
 
 
+def check_conditions(output, points):
+    """Each condition must really have run at its temperature and supply.
+
+    Every resume of a stopped transient prints its temperature again, so each
+    stretch of the log before a trip point must name that point's alone.
+    """
+    segments = re.split(r"(?m)^trip_mv\s*=.*$", output)[:len(points)]
+    supplies = figures(output, "supply_v")
+    if len(segments) != len(points) or len(supplies) != len(points):
+        raise RuntimeError(f"{len(supplies)} supplies for {len(points)} conditions")
+    for (temperature, supply), segment, seen_supply in zip(points, segments, supplies):
+        seen = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", segment)}
+        if not seen or any(abs(value - temperature) > 0.01 for value in seen) or abs(seen_supply - supply) > 0.01:
+            raise RuntimeError(f"a condition of {temperature:g} C and {supply:g} V ran at "
+                               f"{sorted(seen)} C and {seen_supply:g} V")
+
+
 def measure(code, points):
     """Trip point at the held code at each (temperature, supply) point."""
     search = inline(BENCHES / "trip_search.inc")
@@ -45,12 +63,15 @@ def measure(code, points):
         lines += [f"alterparam vdd = {supply}", "reset", f"option temp = {temperature}",
                   "let t_search = 10e-9", "delete all", "stop when time > $&t_search",
                   "tran 20p 150.5n", search, "delete all", "resume",
-                  "let trip_mv = trip * 1e3", "print trip_mv"]
+                  "let trip_mv = trip * 1e3", "print trip_mv",
+                  "let supply_v = v(vdda)[length(v(vdda)) - 1]", "print supply_v"]
     lines.append(".endc")
     output = run(assemble("EMBER-LATCH drift, held code", "\n".join(lines)), "held")
     found = figures(output, "trip_mv")
     if len(found) != len(points):
         raise RuntimeError(f"{len(found)} trip points for {len(points)} conditions")
+
+    check_conditions(output, points)
     return found
 
 

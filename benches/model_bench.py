@@ -10,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import command_deck  # noqa: E402
 import fit  # noqa: E402
 
 # Clock and input timing, as benches/delay.sp
@@ -73,10 +75,7 @@ def deck_head(title, folder):
 
 
 def write_macro(folder):
-    """ip/ember_latch.spice without its includes, which would bring back the schematic core."""
-    text = (ROOT / "ip" / "ember_latch.spice").read_text()
-    kept = [line for line in text.splitlines() if not line.lower().startswith(".include")]
-    (folder / "macro.spice").write_text("\n".join(kept) + "\n")
+    (folder / "macro.spice").write_text(command_deck.macro_subcircuit() + "\n")
 
 
 def delay_deck(folder, levels, measured):
@@ -104,7 +103,7 @@ def delay_deck(folder, levels, measured):
         lines.append(f".meas tran {edge}_{millivolts(overdrive)} trig v(clk) val={{vdd/2}} td={start:.4e} rise=1 "
                      f"targ v(out) val={{vdd/2}} td={start:.4e} {edge}=1")
     lines.append(".end")
-    (folder / "model_delay.sp").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 def trim_deck(folder):
@@ -137,7 +136,7 @@ def trim_deck(folder):
                 pins[pin] = level
         lines += [f".include {search}", f"let trip_{name}_mv = trip * 1e3", f"print trip_{name}_mv"]
     lines += ["delete all", "resume", ".endc", ".end"]
-    (folder / "model_trim.sp").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 # -----------------------------------------------------------------------------
@@ -173,8 +172,7 @@ def main():
     write_macro(folder)
 
     # Transistor delays
-    delay_deck(folder, levels, measured)
-    output = run(["ngspice", "-b", str(folder / "model_delay.sp")], folder / "model_delay.log", folder)
+    output = command_deck.run(delay_deck(folder, levels, measured), "model_delay")
     names = [f"{edge}_{millivolts(overdrive)}" for overdrive, edge in measured.values()]
     seconds = fit.read_figures(output, names)
     delays = {"rise": {}, "fall": {}}
@@ -185,8 +183,7 @@ def main():
         delays[edge][overdrive] = delay
 
     # Trip points and trim law
-    trim_deck(folder)
-    output = run(["ngspice", "-b", str(folder / "model_trim.sp")], folder / "model_trim.log", folder)
+    output = command_deck.run(trim_deck(folder), "model_trim")
     trips = fit.read_figures(output, [f"trip_{name}_mv" for name, _ in CODES])
     offset, step, compression = fit.trim_law([(code, trips[f"trip_{name}_mv"] * 1e-3) for name, code in CODES])
 

@@ -22,7 +22,8 @@ through power-down and raises READY at the edge whose decision is the first
 valid one. It is synthesised to sky130_fd_sc_hd cells by the stock OpenROAD
 flow. The core of the macro (the three stages, the trim bank and the clock
 gate) is drawn, and every figure of the macro below comes from its
-extracted netlist unless the table says otherwise.
+extracted netlist with the schematic input switches, unless the text or
+table says otherwise. Figures of the model and of the controller say so.
 
 2. Pins and ports
 =================
@@ -317,8 +318,9 @@ in section 4.
 -----------------
 
 The kept code does not follow temperature and supply. The drift sweep
-(`make drift`, extracted core, 20 samples each at ss_cold and ff_hot)
-calibrated at one end of the ranges and measured the trip point at the
+(extracted core, 20 samples each at ss_cold and ff_hot, run once: ss_cold
+by `make drift`, ff_hot by `signoff sim sweeps/ember_latch_drift.toml drift
+--corner ff_hot --samples 20`) calibrated at one end of the ranges and measured the trip point at the
 other with the kept code. The following table gives the largest residual
 over the samples.
 
@@ -387,7 +389,8 @@ offset plus the compressed trim law f(k) = TRIM_STEP k / (1 + c k) of the
 units k on D+, less that of the units on D-. OUT follows after t_0 + tau
 ``ln(1 V / |v_od|)``, and a decision that has not resolved when CLK falls
 (v_od = 0 included) leaves OUT as it was. The following table gives the
-fitted parameters and the comparison with the transistors at 5 mV.
+fitted parameters and the comparison with the extracted transistors at
+5 mV, from the model bench in the CI run of commit 7bc421e.
 
 .. list-table::
    :header-rows: 1
@@ -441,8 +444,9 @@ the model is conservative there.
 ----------------------------------
 
 The input pins carry the gates of the input pair through the series
-switches. The following table gives the reported figures (input_cap and
-kick benches, extracted core).
+switches. The following table gives the reported figures of the input_cap
+and kick benches in the CI run of commit 7bc421e (extracted core,
+schematic switches).
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +473,8 @@ point in place.
 Calibration shorts the inputs to VCM through the shunt gates and never sees
 the sources. With INP through 1 kohm and INN through 10 ohm, the common-mode
 kick becomes differential, and the trip point after calibration moves by
-9.5 to 13.8 mV over the corners (unequal_sources bench, reported row). Sources must therefore be
+9.5 to 13.8 mV over the corners (unequal_sources bench, reported row, CI
+run of commit 7bc421e, extracted core). Sources must therefore be
 matched within a small fraction of 1 kohm, or the trip point must be
 calibrated out by the user's system.
 
@@ -524,7 +529,9 @@ test finds no unknown output.
 ==========
 
 The core is drawn by layout/el_core.py (klayout.db) and measures 40.3 by
-38.1 um (1532 um^2), with 187.9 fF of extracted wiring capacitance. Stage 1
+38.1 um (el_core.area_um2 = 1532.3 um^2 in the CI run of commit 7bc421e).
+Its extracted wiring capacitance was 187.9 fF in the CI run of commit
+6aa3c12; the layout has not changed since. Stage 1
 with the mirrored trim banks and their decoders sits at the bottom, and
 stages 2 and 3 sit on the centre line above it with the clock gate on their
 right. The input pair is a common-centroid ABBA quad with dummies at both

@@ -228,6 +228,57 @@ deck's own check reported. The nodeset now names the extracted net, and
 160.4 fF at tt, ss_cold and ff_hot. A run with --schematic now stops with
 an ngspice error instead.
 
+2.15 Setup slack negative through the comparator's input
+---------------------------------------------------------
+
+The first flow of the controller, with the flow's default speed mapping,
+gave a setup slack of -0.86 ns at the slow corner (`make flow`). The path
+from comp ran through a maj3 and an or3 of about 0.8 ns each, which timing
+repair did not replace. Synthesis now maps for area (ABC_AREA = 1), which
+builds the path from NAND gates of 0.1 to 0.2 ns, and the slack is
++0.26 ns with comp arriving 3.4 ns after the edge (section 14).
+
+2.16 Controller bench blamed the search for the comparator's band
+----------------------------------------------------------------
+
+The first controller bench judged every residual against half the local
+step and gave 79 failed checks, none of them in the controller's sequence.
+Its reference search and its bound ignored the model's unresolved band, in
+which a trial repeats the previous decision. The bound now adds the band of
+the parameter set and the reference search decides as the model does, with
+the fitted corner sets in place of estimates (section 11). The misses that
+remain come from the half unit near the top codes (finding R18 of the
+design review); they are listed, and only their residual bound is excused.
+
+2.17 Model undecided at small overdrives at ss_cold
+---------------------------------------------------
+
+At ss_cold the fitted delay law passes the 2.25 ns high phase below about
+2.6 mV, so the model leaves such inputs undecided while the extracted core
+still decides at 1 mV, after CLK has fallen. A fit over 1 to 50 mV gave no
+model decision at the smallest overdrives, so the bench stopped without a
+figure. The cause is the model's rule, which follows the architecture; the
+fit now uses 4 to 50 mV and places 5 mV between two fitted points (section
+13.3). The model's band is left wider than the core's, which makes the
+controller bench conservative at ss_cold.
+
+2.18 Drift sweep ran one corner
+-------------------------------
+
+The first `make drift` ran its 20 samples at ss_cold alone, because its row
+named no corners and the configuration has no typical corner. The row now
+names ss_cold and ff_hot, and the ff_hot samples were run with `signoff sim`
+(section 15).
+
+2.19 Offset rises at high common mode at ss_cold
+------------------------------------------------
+
+The common-mode sweep showed the untrimmed offset of the nominal devices at
+ss_cold rising from 1.9 mV at 1.1 V to 7.2 mV at 1.2 V and 36 mV at 1.5 V,
+so 5 mV decisions fail there (section 12). The cause was not found and no
+fix was made; the specification fixes 0.9 V, and the datasheet states the
+measured range.
+
 3. Open points of the first cut
 ===============================
 
@@ -1676,7 +1727,16 @@ its corners, so it ran ss_cold alone. The ff_hot samples come from `signoff
 sim sweeps/ember_latch_drift.toml drift --corner ff_hot --samples 20 -j 6`.
 Each sample took about 4 minutes of CPU time, so the sweep is not part of
 CI. Its verdict is SIGNOFF FAIL by design, because its only row is reported
-and a run that judges nothing fails. The following table gives the trip point after each change, as the
+and a run that judges nothing fails.
+
+The sweep above was run while the bench copied the kit cells from the
+kit's own netlist and before it checked its conditions. The bench now lists
+the kit cells in its cell key, as the model bench does, so signoff supplies
+them, and it stops when a condition did not run at its temperature (from
+ngspice's own report of each analysis) and its supply (from v(vdda)). One
+nominal run of the present bench, `signoff sim sweeps/ember_latch_drift.toml
+drift --corner ff_hot --samples 0`, was made to check it; the samples were
+not rerun. The following table gives the trip point after each change, as the
 shift from the calibrated trip point and as the largest residual.
 
 .. list-table::

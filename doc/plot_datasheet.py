@@ -36,6 +36,12 @@ def figure(folder, name):
     return figures(log_text(folder), name)[-1]
 
 
+def finish(fig, axes, path):
+    axes.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+
+
 def samples(bench_folder, corner):
     """Figure folders of the mismatch samples of one corner, in sample order."""
     found = {}
@@ -76,10 +82,8 @@ def plot_delay(run, out):
     axes.minorticks_off()
     axes.set_xlabel("Overdrive (mV)")
     axes.set_ylabel("CLK to OUT (ns)")
-    axes.legend(fontsize=7)
     axes.grid(True, which="both", linewidth=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "delay_overdrive.png", dpi=110)
+    finish(fig, axes, out / "delay_overdrive.png")
 
 
 # -----------------------------------------------------------------------------
@@ -101,10 +105,8 @@ def plot_offset(run, out):
     axes.set_xticks(range(len(CORNERS)))
     axes.set_xticklabels(CORNERS)
     axes.set_ylabel("Trip point (mV)")
-    axes.legend(fontsize=7)
     axes.grid(True, axis="y", linewidth=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "offset_samples.png", dpi=110)
+    finish(fig, axes, out / "offset_samples.png")
 
 
 # -----------------------------------------------------------------------------
@@ -126,10 +128,8 @@ def plot_trim(run, out):
                   label=f"{corner}, transistors")
     axes.set_xlabel("Trim code (TRIM_S sign, TRIM_M magnitude)")
     axes.set_ylabel("Trip point shift (mV)")
-    axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "trim_law.png", dpi=110)
+    finish(fig, axes, out / "trim_law.png")
 
 
 def main():

@@ -23,20 +23,23 @@ def number(value, what):
 # Simulator output
 # -----------------------------------------------------------------------------
 
-def read_figures(text, names):
-    """The last value printed as 'name = number' for each name.
+def read_all(text, name):
+    """Every value printed as 'name = number', in order.
 
-    A name that is missing, or whose value is not a number, raises ValueError.
+    A name that is missing, or a value that is not a number, raises ValueError.
     """
-    figures = {}
-    for name in names:
-        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-        if not found:
-            raise ValueError(f"{name} was not printed")
-        if not re.fullmatch(NUMBER, found[-1]):
-            raise ValueError(f"{name} is not a number: {found[-1]}")
-        figures[name] = float(found[-1])
-    return figures
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise ValueError(f"{name} was not printed")
+    for value in found:
+        if not re.fullmatch(NUMBER, value):
+            raise ValueError(f"{name} is not a number: {value}")
+    return [float(value) for value in found]
+
+
+def read_figures(text, names):
+    """The last value printed as 'name = number' for each name."""
+    return {name: read_all(text, name)[-1] for name in names}
 
 
 def read_decisions(text, count):

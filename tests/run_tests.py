@@ -262,7 +262,7 @@ def check_printed(folder):
         return f"read {found}, expected [-1.25, 0.25]"
     try:
         command_deck.figures("trip_mv = n/a\n", "trip_mv")
-    except RuntimeError:
+    except ValueError:
         return ""
     return "a figure that is not a number was read"
 
@@ -590,6 +590,29 @@ def check_plot_readers(folder):
         return ""
     return "a corner with no samples was accepted"
 
+
+def conditions_log(temperatures, supplies):
+    lines = []
+    for temperature, supply in zip(temperatures, supplies):
+        lines += [f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000"] * 3
+        lines += ["trip_mv = 1.0", f"supply_v = {supply}"]
+    return "\n".join(lines) + "\n"
+
+
+def check_drift_conditions(folder):
+    points = [(-40, 1.62), (85, 1.62), (85, 1.98)]
+    drift_bench.check_conditions(conditions_log([-40, 85, 85], [1.62, 1.62, 1.98]), points)
+    problems = []
+    for name, text in (("a temperature left at the corner", conditions_log([-40, -40, 85], [1.62, 1.62, 1.98])),
+                       ("a supply left at the corner", conditions_log([-40, 85, 85], [1.62, 1.62, 1.62])),
+                       ("a missing condition", conditions_log([-40, 85], [1.62, 1.62]))):
+        try:
+            drift_bench.check_conditions(text, points)
+            problems.append(f"{name} was accepted")
+        except RuntimeError:
+            pass
+    return "; ".join(problems)
+
 TESTS = {
     "plot readers take overdrives and samples in order, and fail on none": check_plot_readers,
     "trip search finds +3.3 mV": check_trip(3.3),
@@ -616,6 +639,7 @@ TESTS = {
     "drift takes +3 mV over -2 mV, in the other order": check_drift([-9.0, -2.0, 3.0], 3.0),
     "drift fails when the held code misses the calibration": check_drift_mismatch,
     "drift fails with a trip point missing": check_drift_short,
+    "drift conditions are checked for temperature and supply": check_drift_conditions,
     "printed figures are read in order and a garbled one fails": check_printed,
     "reset test counts an X and a Z output at every check": check_reset_counts_unknown,
     "reset test fails without a controller source": check_reset_without_source,
