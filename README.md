@@ -122,7 +122,8 @@ The design notes (doc/design_notes.rst) record every design failure with
 its cause and fix, the corner crossings, the model, the controller bench,
 the flow, the sweeps and the CPU time; the review of the plan and of the
 first cut is in doc/design_review.rst. signoff/pending, which CI prints,
-holds no open item.
+holds no binding row; it lists the missed stretch row on the offset after
+calibration with its best figure.
 
 ## 4. Set-up
 
