@@ -1,5 +1,5 @@
 # =============================================================================
-# final_slack.tcl  Worst slack of the routed el_cal at each corner
+# final_slack.tcl  Slack and timing paths of the routed el_cal
 # =============================================================================
 
 source $::env(SCRIPTS_DIR)/load.tcl
@@ -15,3 +15,22 @@ foreach corner $::env(CORNERS) {
   }
 }
 close $report
+
+# -----------------------------------------------------------------------------
+# Paths
+# -----------------------------------------------------------------------------
+
+# Worst path of each check, the paths from en and recal, and the
+# synchronised reset release, at each corner
+set paths $::env(REPORTS_DIR)/el_cal_paths.rpt
+close [open $paths w]
+foreach corner $::env(CORNERS) {
+  foreach min_max {max min} {
+    report_checks -scenes $corner -path_delay $min_max -format full_clock_expanded -digits 4 >> $paths
+    foreach port {en recal} {
+      report_checks -scenes $corner -from [get_ports $port] -path_delay $min_max \
+        -format full_clock_expanded -digits 4 >> $paths
+    }
+  }
+  report_check_types -scenes $corner -recovery -removal -verbose -digits 4 >> $paths
+}

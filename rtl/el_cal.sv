@@ -17,6 +17,9 @@ module el_cal (
   // Edge count within a search: E1 reads 1, the final code is set at E20
   localparam logic [4:0] LAST_EDGE = 5'd20;
 
+  logic       rst_stage_n;
+  logic       rst_sync_n;
+
   logic       valid;
   logic       running;
   logic [4:0] edge_count;
@@ -28,6 +31,24 @@ module el_cal (
   logic       majority;
   logic [2:0] quarter;
   logic [1:0] bit_index;
+
+  // ==========================================================================
+  // Reset release
+  // ==========================================================================
+
+  // rst_n clears both flops and the state at once. Its release reaches the
+  // state at the second rising edge after it, so every state flop leaves
+  // reset on one timed edge wherever rst_n rises against clk, and the third
+  // edge is the first that can start a search.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_stage_n <= 1'b0;
+      rst_sync_n  <= 1'b0;
+    end else begin
+      rst_stage_n <= 1'b1;
+      rst_sync_n  <= rst_stage_n;
+    end
+  end
 
   // ==========================================================================
   // Step decoding
@@ -54,8 +75,8 @@ module el_cal (
   // Search, retention and power-down
   // ==========================================================================
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       pd         <= 1'b1;
       cal        <= 1'b0;
       trim       <= 5'd0;

@@ -316,6 +316,9 @@ module el_cal_rig #(
     #0.5;
   endtask
 
+  // The release reaches the state at the second edge after rst_n rises, so
+  // an en raised in the low phase after it is first seen by a released
+  // controller.
   task automatic power_up();
     rst_n    = 1'b0;
     clock_on = 1'b1;
@@ -325,22 +328,37 @@ module el_cal_rig #(
     repeat (2) step();
   endtask
 
-  // Calibration from en, or from the next edge when en is already high.
-  // A large input against OUT before every edge makes a stale capture at
-  // READY show as a wrong decision.
+  // Calibration from en, or from the next edge when en is already high
   task automatic calibrate(output logic [4:0] code, output integer ready_edge);
-    integer first_edge;
-    logic   stale;
-
     low_phase();
-    en           = 1'b1;
-    first_edge   = edge_count + 1;
+    en = 1'b1;
+    search(edge_count + 1, code, ready_edge);
+  endtask
+
+  // Search whose E0 is edge first_edge, the controller idle at every edge
+  // before it. A large input against OUT before every edge makes a stale
+  // capture at READY show as a wrong decision.
+  task automatic search(input integer first_edge, output logic [4:0] code, output integer ready_edge);
+    logic stale;
+    bit   early;
+
     search_start = first_edge;
     search_out   = out;
     ready_edge   = -1;
-    stale        = comp;
+    early        = 1'b0;
+    while (edge_count < first_edge - 1) begin
+      step();
+      if (cal !== 1'b0 || pd !== 1'b1)
+        early = 1'b1;
+    end
+    check(!early, "search started before E0");
+
+    stale = comp;
     while (edge_count - first_edge < EDGE_LIMIT) begin
       step();
+      if (edge_count == first_edge)
+        check(cal === 1'b1 && pd === 1'b0 && trim === 5'd0,
+              $sformatf("no search from E0, cal %b, pd %b", cal, pd));
       if (ready_pin === 1'b1) begin
         ready_edge = edge_count - 1 - first_edge;
         break;
@@ -632,12 +650,51 @@ module el_cal_rig #(
     #1.7;
     rst_n = 1'b1;
 
-    // en is still high, so the search starts at the next edge
-    calibrate(again, ready_edge);
+    // en is still high, so the search starts at the third edge
+    search(edge_count + 3, again, ready_edge);
     check(again === code, $sformatf("code %s after reset, %s before", code_text(again), code_text(code)));
     judge_code(again, residual);
     decide_pattern();
     end_case(name, $sformatf("reset in the %s phase, code %s", high_phase ? "high" : "low", code_text(again)));
+  endtask
+
+  // rst_n released, en raised or both, skew ns from a rising edge. A
+  // release takes effect two edges after the first edge that sees it, and
+  // en is seen by the first edge after it rises.
+  task automatic near_edge_case(input string name, input real skew, input bit reset_release, input bit en_rise);
+    logic [4:0] code;
+    integer     ready_edge, near_edge, first_edge;
+    real        residual;
+
+    begin_case();
+    rst_n    = 1'b0;
+    clock_on = 1'b1;
+    repeat (2) step();
+    if (!reset_release) begin
+      low_phase();
+      rst_n = 1'b1;
+      repeat (3) step();
+    end
+    if (!en_rise) begin
+      low_phase();
+      en = 1'b1;
+      step();
+    end
+
+    // Edge near_edge is one period after the edge just passed
+    near_edge = edge_count + 1;
+    #(PERIOD - 0.1 + skew);
+    if (reset_release)
+      rst_n = 1'b1;
+    if (en_rise)
+      en = 1'b1;
+
+    first_edge = (skew < 0.0 ? near_edge : near_edge + 1) + (reset_release ? 2 : 0);
+    search(first_edge, code, ready_edge);
+    judge_code(code, residual);
+    decide_pattern();
+    end_case(name, $sformatf("E0 at edge N+%0d, N the edge near the change, code %s, residual %+.3f mV",
+                             first_edge - near_edge, code_text(code), residual * 1.0e3));
   endtask
 
   // One decision of every triple is disturbed (vote 1, 2 or 3)

@@ -20,7 +20,8 @@
 module el_cal_tb;
 
   localparam int  SWEEP     = 32;       // points either side of zero
-  localparam int  CASES     = 2 * (2 * SWEEP + 1) + 14 + 5 + 21 + 4 + 2 + 3;
+  localparam int  SKEWS     = 6;        // skews of rst_n and en from an edge
+  localparam int  CASES     = 2 * (2 * SWEEP + 1) + 14 + 5 + 21 + 4 + 3 * SKEWS + 2 + 3;
   localparam int  LISTED    = 100;
   localparam real TIME_OUT  = 100000.0;  // ns
   localparam real BEYOND    = 5.0e-3;    // V, outside the trim range
@@ -190,6 +191,45 @@ module el_cal_tb;
 
   el_cal_rig #(.OFFSET(-3.6e-3), `TT_SET) reset_decide_high ();
   initial reset_decide_high.reset_case("reset_in_decisions_high", 1, 1);
+
+  // ==========================================================================
+  // Release of rst_n and rise of en near a clock edge
+  // ==========================================================================
+
+  function automatic integer skew_ps(input integer index);
+    case (index)
+      0:       return -100;
+      1:       return -50;
+      2:       return -10;
+      3:       return 10;
+      4:       return 50;
+      default: return 100;
+    endcase
+  endfunction
+
+  function automatic string skew_name(input string change, input integer index);
+    integer skew;
+    skew = skew_ps(index);
+    return $sformatf("%s_%s%0dps", change, skew < 0 ? "m" : "p", skew < 0 ? -skew : skew);
+  endfunction
+
+  // en high through the reset
+  for (genvar index = 0; index < SKEWS; index++) begin : release_near_edge
+    el_cal_rig #(.OFFSET(7.7e-3), `TT_SET) rig ();
+    initial rig.near_edge_case(skew_name("release", index), skew_ps(index) * 1.0e-3, 1'b1, 1'b0);
+  end
+
+  // rst_n released four edges before
+  for (genvar index = 0; index < SKEWS; index++) begin : enable_near_edge
+    el_cal_rig #(.OFFSET(-6.3e-3), `TT_SET) rig ();
+    initial rig.near_edge_case(skew_name("enable", index), skew_ps(index) * 1.0e-3, 1'b0, 1'b1);
+  end
+
+  // Both at once
+  for (genvar index = 0; index < SKEWS; index++) begin : release_enable_near_edge
+    el_cal_rig #(.OFFSET(-3.6e-3), `TT_SET) rig ();
+    initial rig.near_edge_case(skew_name("release_enable", index), skew_ps(index) * 1.0e-3, 1'b1, 1'b1);
+  end
 
   // ==========================================================================
   // Decisions of +-5 mV, and the majority of three
