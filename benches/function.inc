@@ -12,7 +12,7 @@
 .param period=5n t_first=2n pulses=40 vcm=0.9
 
 * Reset, enable and recalibration request
-vrst      rst_n   0  pwl(0 0 3n 0 3.1n {vdd})
+vrst      rst_n   0  pwl(0 0 1n 0 1.1n {vdd})
 ven       en      0  pwl(0 0 8.5n 0 8.6n {vdd})
 vrecal    recal   0  0
 

@@ -135,7 +135,7 @@ def trim_deck(folder):
                 lines.append(f"alter {source} dc = " + ("$&high" if level else "0"))
                 pins[pin] = level
         lines += [f".include {search}", f"let trip_{name}_mv = trip * 1e3", f"print trip_{name}_mv"]
-    lines += ["delete all", "resume", ".endc", ".end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

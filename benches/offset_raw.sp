@@ -19,8 +19,6 @@ let t_search = 10e-9
 stop when time > $&t_search
 tran 20p 140.5n
 .include trip_search.inc
-delete all
-resume
 let offset_mv = trip * 1e3
 print offset_mv
 .endc

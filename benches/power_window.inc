@@ -2,14 +2,15 @@
 * power_window.inc  Supply power over ten alternating decisions
 * =============================================================================
 * Control lines. On entry the transient is stopped at t_search, 2 ns ahead of
-* a clock edge, and trip holds the trip point. Runs twelve decisions at
-* 5 mV either side of it and averages the supply current over the last ten
-* periods, from t_start. Leaves the power in power_window_uw.
+* a clock edge, trip holds the trip point and swing the input step. Runs
+* twelve decisions at swing either side of the trip point and averages the
+* supply current over the last ten periods, from t_start. Leaves the power
+* in power_window_uw.
 
 let sign = 1
 let period_count = 0
 while period_count < 12
-  let level = trip + sign * 5e-3
+  let level = trip + sign * swing
   alter vtest dc = $&level
   let t_search = t_search + 5e-9
   delete all

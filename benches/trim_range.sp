@@ -46,8 +46,6 @@ let trip_plus15 = trip
 alter vset_s dc = 0
 .include trip_search.inc
 let trip_minus15 = trip
-delete all
-resume
 
 * Figures
 let range_up_mv = (trip_plus15 - trip_zero) * 1e3

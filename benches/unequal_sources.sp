@@ -16,7 +16,7 @@ EMBER-LATCH trip point after calibration with unequal source impedances
 
 .param period=5n duty=0.45 t_first=2n pulses=80 vcm=0.9
 
-vrst      rst_n   0  pwl(0 0 3n 0 3.1n {vdd})
+vrst      rst_n   0  pwl(0 0 1n 0 1.1n {vdd})
 ven       en      0  pwl(0 0 8.5n 0 8.6n {vdd})
 vrecal    recal   0  0
 
@@ -46,8 +46,6 @@ let trip_unequal = trip
 * Matched sources
 alter rinn 1k
 .include trip_search.inc
-delete all
-resume
 
 let trip_unequal_mv = trip_unequal * 1e3
 let trip_matched_mv = trip * 1e3

@@ -14,7 +14,7 @@ EMBER-LATCH decisions at the second edge after power-down
 
 .param period=5n duty=0.45 t_first=2n pulses=42 vcm=0.9
 
-vrst      rst_n   0  pwl(0 0 3n 0 3.1n {vdd})
+vrst      rst_n   0  pwl(0 0 1n 0 1.1n {vdd})
 ven       en      0  pwl(0 0 8.5n 0 8.6n {vdd} 135.5n {vdd} 135.6n 0 150.5n 0 150.6n {vdd}
 +                        170.5n {vdd} 170.6n 0 190.5n 0 190.6n {vdd})
 vrecal    recal   0  0

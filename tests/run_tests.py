@@ -613,6 +613,161 @@ def check_drift_conditions(folder):
             pass
     return "; ".join(problems)
 
+
+# -----------------------------------------------------------------------------
+# Trim sweep
+# -----------------------------------------------------------------------------
+
+TRIM_CODES = range(-15, 16)
+
+
+def trim_trips(steps):
+    """Trip points in mV from -35.7 mV at code -15, steps of 2.4 mV except those given by code."""
+    trips = [-35.7]
+    for code in TRIM_CODES[1:]:
+        trips.append(trips[-1] + steps.get(code, 2.4))
+    return trips
+
+
+def trim_case(steps):
+    """trim_known.sp with the given table and the bench's own transient."""
+    pairs = [f"{code:>3d}, {trip:8.3f}m" for code, trip in zip(TRIM_CODES, trim_trips(steps))]
+    rows = [",  ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    table = "btrip     trip       0  v = pwl(v(code),\n" + ",\n".join(f"+ {row}" for row in rows) + ")\n"
+    text = (CASES / "trim_known.sp").read_text()
+    text = re.sub(r"(?m)^btrip .*\n(?:\+.*\n)*", lambda match: table, text)
+    bench_tran = re.search(r"(?m)^tran .*$", (ROOT / "benches" / "trim_monotonic.sp").read_text()).group(0)
+    return re.sub(r"(?m)^tran .*$", bench_tran, text)
+
+
+def trim_name(code):
+    side = "m" if code < 0 else "p" if code > 0 else ""
+    return f"trip_{side}{abs(code)}_mv"
+
+
+def check_trim_sweep(steps, backward, smallest, smallest_code, largest, retried=None):
+    def check(folder):
+        output = run_deck(trim_case(steps), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        trips = trim_trips(steps)
+        for code, trip in zip(TRIM_CODES, trips):
+            found = figure(output, trim_name(code))
+            if abs(found - trip) > 0.011:
+                return f"{trim_name(code)} {found:.4f} mV, expected {trip:.3f} mV"
+        found = {name: figure(output, name) for name in
+                 ("nonmonotonic_steps", "smallest_step_mv", "smallest_step_code", "largest_step_mv",
+                  "range_up_mv", "range_down_mv", "retried_codes")}
+        if found["nonmonotonic_steps"] != backward:
+            return f"{found['nonmonotonic_steps']:g} backward steps, expected {backward}"
+        if smallest_code is not None and found["smallest_step_code"] != smallest_code:
+            return f"smallest step into code {found['smallest_step_code']:+g}, expected {smallest_code:+d}"
+        expected = {"smallest_step_mv": smallest, "largest_step_mv": largest,
+                    "range_up_mv": trips[30] - trips[15], "range_down_mv": trips[15] - trips[0]}
+        for name, value in expected.items():
+            if abs(found[name] - value) > 0.02:
+                return f"{name} {found[name]:.4f} mV, expected {value:.3f} mV"
+        if retried is not None and found["retried_codes"] != retried:
+            return f"{found['retried_codes']:g} codes retried, expected {retried}"
+        return ""
+    return check
+
+
+def check_trim_sweep_without_pin(folder):
+    text = re.sub(r"(?m)^vset_m2 .*\n", "", trim_case({}))
+    output = run_deck(text, folder)
+    if not has_error(output):
+        return "a missing TRIM_M2 source did not stop the trim sweep"
+    return ""
+
+
+def check_trim_sweep_cut_short(folder):
+    text = re.sub(r"(?m)^tran .*$", "tran 20p 1000n", trim_case({}))
+    output = run_deck(text, folder)
+    if "Error: the transient did not stop" not in output:
+        return "a sweep that ran past the transient was not reported as an error"
+    return ""
+
+
+def check_trim_sweep_outside(folder):
+    output = run_deck(trim_case({0: 90.0}), folder)
+    if "Error: no trip point" not in output:
+        return "a trip point beyond the retry window was not reported as an error"
+    return ""
+
+
+
+def band_case(upper, lower):
+    text = (CASES / "trip_band_known.sp").read_text()
+    return text.replace(".param upper=3.3e-3 lower=2.1e-3", f".param upper={upper} lower={lower}")
+
+
+def check_trip_edges(upper_mv, lower_mv, worse_mv):
+    def check(folder):
+        output = run_deck(band_case(upper_mv * 1e-3, lower_mv * 1e-3), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        expected = {"trip_upper_mv": upper_mv, "trip_lower_mv": lower_mv,
+                    "band_mv": upper_mv - lower_mv, "trip_mv": worse_mv}
+        for name, value in expected.items():
+            found = figure(output, name)
+            if abs(found - value) > 0.05:
+                return f"{name} {found:.4f} mV, expected {value} mV"
+        return ""
+    return check
+
+
+def check_trip_edges_wide(folder):
+    output = run_deck(band_case(3.3e-3, -2.0e-3), folder)
+    if "Error: the lower edge" not in output:
+        return "a band wider than the lower edge's window was not reported as an error"
+    return ""
+
+
+def check_power_swing(folder):
+    output = run_deck((CASES / "power_known.sp").read_text(), folder)
+    if has_error(output):
+        return "ngspice reported an error"
+    high, low = figure(output, "test_high_mv"), figure(output, "test_low_mv")
+    if abs(high - 3.0) > 0.05 or abs(low - 1.0) > 0.05:
+        return f"test level stepped from {low:.3f} to {high:.3f} mV, expected 1 to 3 mV"
+    return ""
+
+
+def clk_charge_case(cpin):
+    return (CASES / "clk_charge_known.sp").read_text().replace(".param cpin=20f", f".param cpin={cpin}")
+
+
+def check_clk_charge(cpin_ff):
+    def check(folder):
+        output = run_deck(clk_charge_case(f"{cpin_ff}f"), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        rise, fall, power = (figure(output, name) for name in ("clk_cap_ff", "clk_cap_fall_ff", "clk_power_uw"))
+        expected_power = cpin_ff * 1e-15 * 1.8 ** 2 / 5e-9 * 1e6
+        if abs(rise - cpin_ff) > 0.01 * cpin_ff or abs(fall - cpin_ff) > 0.01 * cpin_ff:
+            return f"{rise:.3f} fF on rising and {fall:.3f} fF on falling edges, expected {cpin_ff} fF"
+        if abs(power - expected_power) > 0.01 * expected_power:
+            return f"clock power {power:.3f} uW, expected {expected_power:.3f} uW"
+        return ""
+    return check
+
+
+def check_clk_charge_without_probe(folder):
+    text = re.sub(r"(?m)^vclk_pin .*\n", "", clk_charge_case("20f")).replace("cpin      clk_pin", "cpin      clk")
+    output = run_deck(text, folder)
+    if not has_error(output):
+        return "a missing probe did not stop the charge measurement"
+    return ""
+
+
+def check_clk_charge_few_edges(folder):
+    output = run_deck(clk_charge_case("20f").replace("5n 8)", "5n 3)"), folder)
+    if not has_error(output):
+        return "a clock that stopped before the last edge did not stop the charge measurement"
+    return ""
+
+
 TESTS = {
     "plot readers take overdrives and samples in order, and fail on none": check_plot_readers,
     "trip search finds +3.3 mV": check_trip(3.3),
@@ -685,6 +840,27 @@ TESTS = {
     "corner parameters fail on a missing, garbled or negative figure": check_corner_parameters_broken,
     "controller bench fails a stale list of known misses": check_stale_list,
     "controller bench fails without its list of known misses": check_missing_list,
+    "trim sweep finds 1.9 mV into +8 after 2.9 mV into -7, all forward":
+        check_trim_sweep({-7: 2.9, 8: 1.9}, 0, 1.9, 8, 2.9, retried=0),
+    "trim sweep counts -1 mV into -7 ahead of 1 mV into +8":
+        check_trim_sweep({-7: -1.0, 3: 3.3, 8: 1.0}, 1, -1.0, -7, 3.3),
+    "trim sweep counts -2.5 mV into +8 behind 1 mV into -7":
+        check_trim_sweep({-12: 3.3, -7: 1.0, 8: -2.5}, 1, -2.5, 8, 3.3),
+    "trim sweep measures steps of 6 and 6.5 mV by retries":
+        check_trim_sweep({-14: 6.0, 4: 6.5, 10: 2.0}, 0, 2.0, 10, 6.5, retried=4),
+    "trim sweep fits its transient with every code retried":
+        check_trim_sweep({code: 0.5 if code % 2 else 5.5 for code in TRIM_CODES}, 0, 0.5, None, 5.5, retried=30),
+    "trim sweep fails without a trim pin": check_trim_sweep_without_pin,
+    "trim sweep fails past the end of the transient": check_trim_sweep_cut_short,
+    "trim sweep fails beyond the retry window": check_trim_sweep_outside,
+    "trip edges find +3.3 mV above a band down to +2.1 mV": check_trip_edges(3.3, 2.1, 3.3),
+    "trip edges take -3.3 mV below a band up to -2.1 mV": check_trip_edges(-2.1, -3.3, -3.3),
+    "trip edges fail on a band wider than the lower window": check_trip_edges_wide,
+    "power window steps the input by the swing either side of the trip point": check_power_swing,
+    "clock charge finds 20 fF": check_clk_charge(20),
+    "clock charge finds 45 fF": check_clk_charge(45),
+    "clock charge fails without the probe": check_clk_charge_without_probe,
+    "clock charge fails when the clock stops early": check_clk_charge_few_edges,
 }
 
 
