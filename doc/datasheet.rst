@@ -75,14 +75,17 @@ The controller has the following ports (rtl/el_cal.sv). trim[4:0] drives
      - The macro's CLK
    * - rst_n
      - input
-     - Asynchronous reset, active low: code and valid flag cleared, pd high,
-       cal low, trim 0, ready low
+     - Reset, active low, asserted asynchronously: code and valid flag
+       cleared, pd high, cal low, trim 0, ready low. Released through a
+       two-flop synchroniser (section 5.4)
    * - en
      - input
-     - Enable; low powers the macro down at the next edge and keeps the code
+     - Enable, synchronous to clk; low powers the macro down at the next
+       edge and keeps the code
    * - recal
      - input
-     - Clears the kept code, so the next enable calibrates again
+     - Synchronous to clk; clears the kept code, so the next enable
+       calibrates again
    * - comp
      - input
      - The macro's OUT
@@ -126,9 +129,11 @@ section 4 holds.
 The following table gives every row of the specification and of the
 project, with its limit, the worst figure over the corners and where it
 occurs. The figures come from `signoff run signoff/ember_latch.toml` and
-`signoff run signoff/el_core.toml` in the CI run of commit 7bc421e (.ci/run on
+`signoff run signoff/el_core.toml` in the CI run of commit b07c4c4 (.ci/run on
 a clean clone, 8 cores). "Extracted" means the drawn core's extracted
-netlist (capacitance only) with the schematic input switches.
+netlist (capacitance only) with the schematic input switches. The rows after
+the specification's measure the part as it ships: calibrated samples,
+common modes away from 0.9 V, small inputs and every trim code.
 
 .. list-table::
    :header-rows: 1
@@ -153,15 +158,16 @@ netlist (capacitance only) with the schematic input switches.
      - 0
      - every corner
      - extracted, controller co-simulated
-   * - Offset after calibration (offset_trimmed)
+   * - Offset after calibration, edge of the unresolved band farther from
+       zero (offset_trimmed)
      - within +-4 mV
-     - -1.04 to +2.59 mV
+     - -2.21 to +2.59 mV
      - ss_cold sample 12
      - extracted, 60 samples
    * - Offset after calibration, stretch (offset_trimmed_2mv)
      - within +-2 mV
-     - 8 of 60 samples outside, worst 2.59 mV
-     - ss_cold
+     - 10 of 60 samples outside, worst 2.59 mV
+     - ss_cold (8), ff_hot (2)
      - extracted, 60 samples
    * - Offset before calibration, reported (offset_untrimmed)
      - none
@@ -211,7 +217,7 @@ netlist (capacitance only) with the schematic input switches.
    * - Failed checks of the controller bench (logic_bench)
      - 0
      - 0 (16 listed misses)
-     - 179 cases
+     - 197 cases
      - model and RTL, Icarus
    * - Unknown outputs after reset (logic_reset)
      - 0
@@ -225,13 +231,13 @@ netlist (capacitance only) with the schematic input switches.
      - OpenROAD flow
    * - Worst setup slack, 5% derate (flow_setup_slack)
      - at least 0
-     - 0.264 ns
-     - slow corner, comp to trim[2]
+     - 0.244 ns
+     - slow corner, comp to trim[3]
      - OpenROAD flow
    * - Worst hold slack, 5% derate (flow_hold_slack)
      - at least 0
-     - 0.161 ns
-     - fast corner, recal to valid
+     - 0.103 ns
+     - fast corner, removal of the synchronised reset at trim[1]
      - OpenROAD flow
    * - Wrong decisions at 55% duty, project row (function_duty55)
      - 0
@@ -243,6 +249,42 @@ netlist (capacitance only) with the schematic input switches.
      - 1.03 kohm
      - ss_cold
      - schematic switches
+   * - +5 mV and -5 mV decisions of each calibrated sample at its kept
+       code, project row (delay_calibrated)
+     - at most 2.2 ns
+     - 2.21 ns, missed
+     - ss_cold sample 18 (1.42 ns tt, 1.18 ns ff_hot)
+     - extracted, 60 samples
+   * - Delay at 5 mV, 0.7 V and 1.3 V common mode, project row
+       (delay_common_mode)
+     - at most 2.2 ns
+     - no decision at 1.3 V, 2.53 ns at 0.7 V, missed
+     - ss_cold (1.81 ns tt, 1.55 ns ff_hot, both at 0.7 V)
+     - extracted
+   * - Active power at 200 MHz, worst trim code, 1 mV either side of the
+       trip point, project row (power_small_input)
+     - at most 120 uW
+     - 120.32 uW, missed
+     - tt, code +15
+     - extracted
+   * - Trim steps that do not move the trip point up, project row
+       (trim_monotonic)
+     - 0
+     - 0 (smallest step 1.36 mV)
+     - every corner (smallest at ss_cold, into code -11)
+     - extracted
+   * - Sigma of the offset before calibration, reported
+       (offset_untrimmed_sigma)
+     - none
+     - 4.78 mV
+     - ss_cold (4.48 mV tt, 4.45 mV ff_hot)
+     - extracted, 20 samples a corner
+   * - CLK pin capacitance from the clock driver's charge, reported
+       (clk_cap)
+     - none
+     - 10.06 fF
+     - ff_hot (9.79 fF tt, 9.33 fF ss_cold)
+     - extracted
    * - Input pin capacitance at 10 MHz, reported (input_cap)
      - none
      - 160.4 fF
@@ -266,8 +308,15 @@ netlist (capacitance only) with the schematic input switches.
 
 Stretch rows gate nothing and are printed. The noise row is an estimate from
 .noise of stage 1 at its integration point, because ngspice has no periodic
-noise analysis. Every row of the table is met; the stretch row on the
-offset after calibration misses at some samples (section 6).
+noise analysis. Every row of the specification is met. Three rows of the
+part as it ships are missed at one corner each and stand in the project's
+list of open items: a calibrated sample at ss_cold decides 5 mV in up to
+2.21 ns, the delay at ss_cold exceeds 2.2 ns at 0.7 V and no 5 mV decision
+resolves there at 1.3 V, and small inputs at the worst trim code draw
+120.32 uW at tt. A user of this release should therefore hold the input
+common mode between 0.8 V and 0.9 V and expect up to 2.21 ns from the clock
+edge to OUT for 5 mV on a calibrated part at ss_cold. The stretch row on the offset after calibration misses
+at some samples (section 6).
 
 5. Calibration, READY and power-down
 ====================================
@@ -349,6 +398,36 @@ after the supply has changed by 0.1 V or the temperature by 30 C since
 calibration, the changes at which the worst calibrated residual of 2.6 mV
 reaches 4 mV at those rates. The sweep's figures and the derivation are in
 the design notes, section 15.
+
+5.4 Reset and enable timing
+---------------------------
+
+rst_n clears the controller at once, whatever the clock does. Its release
+passes through two flops of the controller, so the state leaves reset at
+the second rising edge of clk after rst_n rises, and the third edge is the
+first that can start a calibration. A rise of rst_n inside the first
+flop's own recovery and removal window can add one edge. rst_n needs no
+timing against clk.
+
+en and recal are synchronous inputs. The following table gives the window
+around each rising edge of clk (at the controller's port) in which they
+must be stable, over the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners with a 5% derate, from the routed controller
+(design notes, section 14.3). A negative hold time means that the input may
+change that long before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Setup time
+     - Hold time
+   * - en
+     - 2.17 ns
+     - -0.13 ns
+   * - recal
+     - 0.85 ns
+     - -0.05 ns
 
 6. Offset and trim
 ==================
@@ -489,7 +568,11 @@ decisions at code 0 are right at every corner from 0.7 V to 1.1 V. At tt
 and ff_hot both hold from 0.65 V to 1.7 V. At ss_cold the delay is 2.53 ns
 at 0.7 V and 2.30 ns at 1.0 V, and above 1.1 V the untrimmed offset rises
 past 5 mV (7.2 mV at 1.2 V). Only the points named were run. The design
-notes (section 12) give every figure.
+notes (section 12) give every figure. The project row delay_common_mode
+runs the delay bench at 0.7 V and 1.3 V in every CI run; in the CI run of
+commit b07c4c4 it gave 1.81 and 1.30 ns at tt, 1.55 and 0.97 ns at
+ff_hot, and at ss_cold 2.53 ns at 0.7 V and no decision at 1.3 V, where
+stage 2 has not resolved when CLK falls.
 
 9. Controller implementation
 ============================
@@ -499,8 +582,10 @@ flow`, flow/run.sh), timed at the kit's ss_n40C_1v60 and ff_n40C_1v95
 Liberty with a 5% derate. comp is constrained with a maximum input delay of
 3.4 ns, above the slowest decision timed in the transistor runs (3.11 ns,
 function at ss_cold), and a minimum of 0.7 ns, under the
-fastest (0.76 ns, function at ff_hot, 300 mV). The following table gives
-the flow's figures in the same CI run.
+fastest (0.76 ns, function at ff_hot, 300 mV). rst_n is released through
+a two-flop synchroniser, and en and recal are timed as synchronous inputs
+(section 5.4). The following table gives the flow's figures in the CI run
+of commit b07c4c4.
 
 .. list-table::
    :header-rows: 1
@@ -510,20 +595,22 @@ the flow's figures in the same CI run.
    * - Routing, antenna, slew, capacitance and fanout violations
      - 0
    * - Worst setup slack (slow corner)
-     - 0.264 ns
+     - 0.244 ns
    * - Worst hold slack (fast corner)
-     - 0.161 ns
+     - 0.103 ns
    * - Standard cells (fill excluded)
-     - 183
+     - 186
    * - Core area
      - 2432 um^2
 
-The controller's self-checking bench (tb/el_cal_tb.sv, 179 cases) runs it
+The controller's self-checking bench (tb/el_cal_tb.sv, 197 cases) runs it
 in Icarus around the model with the fitted parameter sets of the three
 corners. It finds no failed check. Sixteen cases are listed as known misses
 of the residual bound near the top codes, where the uncompressed half unit
-exceeds half the local step; their residuals stay within 3.5 mV. The reset
-test finds no unknown output.
+exceeds half the local step; their residuals stay within 3.5 mV. Eighteen
+cases release rst_n, raise en or do both within 100 ps of a clock edge,
+and each is followed by a normal calibration. The reset test finds no
+unknown output.
 
 10. Layout
 ==========
@@ -548,5 +635,8 @@ schematic in LVS.
 doc/offset_samples.png, doc/trim_law.png and doc/delay_overdrive.png are
 generated by doc/plot_datasheet.py (`make plots`) from the figures that the
 benches printed in the run folder of `signoff run
-signoff/ember_latch.toml`, here the CI run of commit 7bc421e. The layout
-picture is generated by layout/plot_layout.py (`make plot`) from the GDS.
+signoff/ember_latch.toml`, here the CI run of commit 7bc421e, and were not
+redrawn from the later run. The offset figure therefore shows the upper
+edge of the unresolved band, which the calibrate bench then reported. The
+layout picture is generated by layout/plot_layout.py (`make plot`) from the
+GDS.

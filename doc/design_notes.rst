@@ -239,7 +239,7 @@ builds the path from NAND gates of 0.1 to 0.2 ns, and the slack is
 +0.26 ns with comp arriving 3.4 ns after the edge (section 14).
 
 2.16 Controller bench blamed the search for the comparator's band
-----------------------------------------------------------------
+-----------------------------------------------------------------
 
 The first controller bench judged every residual against half the local
 step and gave 79 failed checks, none of them in the controller's sequence.
@@ -278,6 +278,45 @@ ss_cold rising from 1.9 mV at 1.1 V to 7.2 mV at 1.2 V and 36 mV at 1.5 V,
 so 5 mV decisions fail there (section 12). The cause was not found and no
 fix was made; the specification fixes 0.9 V, and the datasheet states the
 measured range.
+
+2.20 Trip search read the old code after a change of TRIM_S
+-----------------------------------------------------------
+
+A first version of the trip search skipped the clearing decision before a
+trial whenever OUT already sat at the clearing level. In the power bench at
+tt the search at code -15, which follows the code +15 windows, then ended at
++0.01 mV in place of -34.5 mV: its first trial came 2 ns after TRIM_S fell,
+read the old code's sign, and every later trial read high. In a copy of the
+deck the D- bank's decoder input (the trim bank's sign inverter, 0.42/0.5)
+crossed half the supply 1.89 ns after the TRIM_S pin at tt and 3.16 ns
+after it at ss_cold, where the pin itself took 0.22 ns. The searches now
+put a clearing decision before every trial (2.21), which gives a changed
+code a whole period. The sign inverter is slow against the controller's
+timing too, which changes TRIM_S 0.3 ns after E4 and reads the decision of
+E5 (design review R25).
+
+2.21 Skipping the clearing decision made trip points depend on the path
+-----------------------------------------------------------------------
+
+With the skip of 2.20 limited to trials after the first, the trim sweep at
+ss_cold still gave trip points up to 0.1 mV away from a sweep with a
+clearing decision before every trial (code +1 at 2.436 mV against 2.516 mV,
+smallest step 1.27 mV against 1.36 mV), because near the trip point a
+decision depends on the one before it: OUT sat at 0.5 to 1.4 V on the
+1.62 V supply 2 ns before the next edge after such a decision. At tt and
+ff_hot the difference was 20 uV or less. The skip saved 11 to 23% of a
+search's CPU time, but a trip point that depends on the search's path is
+not a figure of the part, so benches/trip_bisect.inc again clears before
+every trial.
+
+2.22 Controller bench checked the synchroniser by its name
+----------------------------------------------------------
+
+The first controller bench after the reset synchroniser checked the
+internal rst_sync_n in power_up, so any slip of the synchroniser failed all
+197 cases and hid the ones that diagnose it. The check is gone; each
+calibration now checks instead that the controller stays idle at every
+edge before E0 and that cal is high, pd low and the code 0 at E0.
 
 3. Open points of the first cut
 ===============================
@@ -845,6 +884,49 @@ the three faults of ember_latch). The model bench takes about 2 minutes of
 CPU time at each corner and the flow about 3 minutes, and the calibrate
 bench's 60 samples remain the largest share.
 
+The rows of section 16 added the trim_monotonic and clk_cap benches at three
+corners, two more delay runs a corner, a second edge and three decisions to
+each calibrate run and two power windows to the power bench. The following
+table gives the CPU time of one run at tt on the host of the CI run below,
+from /usr/bin/time around `signoff sim ... --corner tt --samples 0 -j 1`
+(extracted core). The calibrate figure was taken while the trip search
+still skipped clearing decisions (section 2.21) and was not taken again.
+Before these changes the same host ran calibrate in 32.8 s and trim_range
+in 47.6 s, against 40.8 s and 46.3 s in the first table on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time at tt
+   * - calibrate (both edges and three decisions)
+     - 39.6 s
+   * - trim_monotonic
+     - 175.8 s
+   * - power (5 mV and 1 mV windows)
+     - 40.6 s
+   * - offset_raw
+     - 12.8 s
+   * - model
+     - 48.4 s
+   * - unequal_sources
+     - 48.0 s
+   * - flow
+     - 147 s
+   * - logic
+     - 4.5 s
+
+The CI run of commit b07c4c4 (.ci/run on a clean clone beside the shared
+folder, 8 cores, CI=true, an empty HOME and nothing else running) took
+829 s of wall time and 85 core-minutes of CPU time (user 5014 s, system
+86 s), measured with /usr/bin/time -v around .ci/run. `signoff run
+signoff/ember_latch.toml` took 708 s for its spec check and 90 s for the
+three faults. Its verdicts were SIGNOFF PASS for el_core and SIGNOFF OPEN
+for ember_latch, with only the three rows of section 16 in
+signoff/pending open. The host of this run is faster than that of the
+earlier CI runs, so the two totals cannot be compared; a 2-core machine of
+this kind needs about 45 minutes.
+
 11. Calibration controller bench
 ================================
 
@@ -989,7 +1071,10 @@ The following table gives the cases and their results in `signoff sim
 signoff/ember_latch.toml logic` at commit 61668ec, which ran the bench on
 the model and the RTL (no transistors) in 4.4 s. The bench ran 1582 checks
 in 179 cases and printed listed_misses = 16 and failures = 0, so the row
-logic_bench is met.
+logic_bench is met. With the reset synchroniser and the 18 cases of section
+11.8, `signoff sim signoff/ember_latch.toml logic` at commit 4f34dd7 ran
+2174 checks in 197 cases and printed listed_misses = 16 and failures = 0,
+with the same result for every case of this table.
 
 .. list-table::
    :header-rows: 1
@@ -1043,7 +1128,12 @@ logic_bench is met.
    * - reset_in_search_low, reset_in_search_high, reset_in_decisions_low,
        reset_in_decisions_high
      - rst_n asserted in the low and in the high phase: every output at its
-       reset value with no clock edge, then a full calibration
+       reset value with no clock edge, then a full calibration with E0 at
+       the third edge after the release
+     - pass
+   * - release_*, enable_*, release_enable_* (section 11.8)
+     - rst_n released, en raised, or both, 100, 50 and 10 ps before and
+       after an edge, then a full calibration
      - pass
    * - decisions_ss, decisions_ff
      - 32 decisions of +-5 mV, alternating and in runs of three
@@ -1076,6 +1166,18 @@ RTL, run with `bash tb/run_logic.sh`. Each printed listed_misses = 16.
    * - Vote from the last decision alone (the logic fault, section 8)
      - 2
      - majority_vote_3_disturbed
+   * - rst_n released without a synchroniser (the RTL before 4f34dd7)
+     - 32
+     - the 12 release cases and the 4 reset cases
+   * - Synchroniser of one flop
+     - 32
+     - the same cases
+   * - Synchroniser of three flops
+     - 386
+     - every case that calibrates after power_up
+
+The last three slips were run on scratch copies of the bench of section
+11.8, which the RTL before the synchroniser fails as shown.
 
 11.5 Listed misses
 ------------------
@@ -1212,6 +1314,38 @@ known-answer tests in tests/run_tests.py run it on a stand-in controller
 (tests/cases/el_cal_unknown.sv) with ready undriven and trim[0] floating,
 where it must count 180 (two bits in each of 90 checks), and on a missing
 source, where it must fail.
+
+11.8 Reset release and enable near a clock edge
+-----------------------------------------------
+
+el_cal releases rst_n through two flops of its own (rst_stage_n, whose D is
+tied high, and rst_sync_n). rst_n clears both and the whole state at once,
+so every output takes its reset value without a clock edge, as before. The
+state leaves reset at the second rising edge after rst_n rises, on one
+timed edge wherever rst_n rises against clk, and the third edge is the
+first that can start a search. en and recal are sampled by the state flops
+directly and are synchronous inputs, with the window of section 14.3. A
+second flop on en was not added, because every flop that sees en is timed
+against the same edge, so with that window met they all see one value.
+
+The bench has 18 cases for it, each at skews of -100, -50, -10, +10, +50
+and +100 ps from a rising edge of clk: release_* releases rst_n with en
+already high, enable_* raises en four edges after the release, and
+release_enable_* does both at once. After each change the calibration must
+be a normal one: the controller idle at every edge before E0, cal high, pd
+low and code 0 at E0, READY at E21, the code of the architecture's search
+and no capture with READY high before a valid decision. In every case E0
+is the third edge after the release of rst_n and the first after the rise
+of en, on whichever side of an edge the change falls. The
+co-simulated transistor benches release rst_n at 1.1 ns, before the first
+clock edge at 2 ns, so E0 stays at the edge of 12 ns and READY at the
+23rd edge of each deck, and `signoff sim` of function and wake at tt gave
+ready_cycles = 22 and 0 errors.
+
+The synchroniser cannot show in this bench a rise of rst_n inside the
+first flop's own recovery and removal window, since the RTL has no such
+window. There the first flop may resolve late, and the release then takes
+two or three edges, which the datasheet states.
 
 12. Input common-mode range
 ===========================
@@ -1564,7 +1698,7 @@ table gives them.
      - Latest and earliest decision on comp after the clk edge
    * - input_delay_max, input_delay_min
      - 1.0 ns, 0.1 ns
-     - rst_n, en and recal
+     - en and recal
    * - output_delay_max
      - 1.0 ns
      - Setup of the macro's clock-gate latch and trim bank (pd, cal, trim, ready)
@@ -1584,6 +1718,13 @@ table gives them.
 The macro's CLK is fed from the same source as clk, so the comp delays count
 from the clk edge at the port, and the clock tree latency of the flow (0.42
 ns at the slow corner) delays only the capturing registers.
+
+rst_n may rise at any time against clk. It reaches only the reset pins of
+the two synchroniser flops (section 11.8), the first with its D tied high,
+so the SDC sets a false path from it, and the synchronised release into the
+state flops is timed as recovery and removal. In the routed netlist rst_n
+drives the RESET_B pins of those two flops alone, and the first flop's D
+comes from a tie cell.
 
 The comp figures come from the transistor runs. The function benches time
 every decision that moves OUT from E1 on (benches/decision_times.inc, with
@@ -1605,14 +1746,12 @@ calibrate bench does not include the decision timing.
 14.3 Results
 ------------
 
-The following table gives the figures that `make flow` printed at commit
-47db34d, on the routed layout with the parasitics extracted from it. `signoff
-sim signoff/ember_latch.toml flow -j 1` gave the same figures and met the
-three rows. `signoff run signoff/ember_latch.toml --only spec -j 2`, the
-narrowest run that judges them, passed all three with the same figures, and
-its spec check stayed open only on the rows model, logic_bench and
-logic_reset of signoff/pending (58.6 minutes of wall time and 115
-core-minutes of CPU time for every bench of the configuration).
+The following table gives the figures that `signoff sim
+signoff/ember_latch.toml flow -j 1` printed for the controller with its
+reset synchroniser (commit 4f34dd7), on the routed layout with the
+parasitics extracted from it. The controller before the synchroniser gave a
+setup slack of 0.2638 ns, a hold slack of 0.1608 ns (recal to valid) and 183
+cells in `make flow` at commit 47db34d.
 
 .. list-table::
    :header-rows: 1
@@ -1629,19 +1768,19 @@ core-minutes of CPU time for every bench of the configuration).
      - 0
    * - flow.setup_slack_ns
      - at least 0
-     - 0.2638 ns
-     - 1.2220 ns
-     - 0.2638 ns
+     - 0.2435 ns
+     - 1.2418 ns
+     - 0.2435 ns
    * - flow.hold_slack_ns
      - at least 0
-     - 0.4374 ns
-     - 0.1608 ns
-     - 0.1608 ns
+     - 0.1552 ns
+     - 0.1029 ns
+     - 0.1029 ns
    * - flow.cells
      - none
      -
      -
-     - 183
+     - 186
    * - flow.core_area_um2
      - none
      -
@@ -1652,13 +1791,64 @@ The violations are the sum of the routing DRC violations of the final
 detailed route, the antenna violations after it, and the maximum slew,
 capacitance and fanout violations of the final report, each printed
 separately and each 0. The slack is the worst over every path group, so it
-covers the recovery and removal checks of rst_n too. The worst setup path
-runs from comp to trim[2] at the slow corner, and the worst hold path from
-recal to valid at the fast corner. The worst of both corners agrees with the
-final metrics of the flow (finish__timing__setup__ws and
-finish__timing__hold__ws) to within 0.1 ps, which flow_figures.py checks.
-The cell count holds every standard cell but fill, of which 30 are taps and
-17 are flip-flops, and the cells fill 52% of the core.
+covers the recovery and removal checks of the synchronised reset too. The
+worst setup path runs from comp to trim[3] at the slow corner. The worst
+hold path is now the removal check of rst_sync_n through a buf_4 into the
+RESET_B pin of the trim[1] flop at the fast corner, and recal to valid
+follows at 0.1527 ns. The recovery of the synchronised release has 3.956 ns
+of slack at the slow corner and 4.694 ns at the fast one. The worst of both
+corners agrees with the final metrics of the flow (finish__timing__setup__ws
+and finish__timing__hold__ws) to within 0.1 ps, which flow_figures.py
+checks. The cell count holds every standard cell but fill, 19 of them
+flip-flops.
+
+flow/final_slack.tcl also writes reports/el_cal_paths.rpt, with the worst
+path of each check, the paths from en and from recal and the recovery and
+removal checks at each corner. The following table gives the window in
+which en and recal must be stable, from those paths: the setup time is the
+period less the input delay and the setup slack, and the hold time is the
+minimum input delay less the hold slack, both against the clk edge at the
+port with the SDC's driver and 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Corner
+     - Setup slack
+     - Setup time
+     - Hold slack
+     - Hold time
+   * - en
+     - slow
+     - 1.8283 ns
+     - 2.172 ns
+     - 0.5087 ns
+     - -0.409 ns
+   * - en
+     - fast
+     - 3.4302 ns
+     - 0.570 ns
+     - 0.2257 ns
+     - -0.126 ns
+   * - recal
+     - slow
+     - 3.1513 ns
+     - 0.849 ns
+     - 0.4272 ns
+     - -0.327 ns
+   * - recal
+     - fast
+     - 3.8220 ns
+     - 0.178 ns
+     - 0.1527 ns
+     - -0.053 ns
+
+Over both corners, en must therefore be stable from 2.17 ns before a rising
+edge of clk until 0.13 ns before it, and recal from 0.85 ns before until
+0.05 ns before. Most of en's setup time at the slow corner is a 0.80 ns
+clkdlybuf4s15_1 that hold repair placed on its input, against the minimum
+input delay of 0.1 ns.
 
 The flow's layout is judged by these figures alone. The configuration is of
 kind models, so no KLayout or Magic DRC, LVS or sign-off timing of the GDS
@@ -1687,7 +1877,8 @@ floorplan, ABC_CLOCK_PERIOD_IN_PS at 1000 ps and 500 ps left the netlist
 unchanged, and the area script mapped the cone of comp to NAND2 and NAND3
 gates of 0.1 to 0.2 ns each, which gave the 0.26 ns above. Note that this
 margin comes from the mapping and not from the logic. A comp delay above
-about 3.66 ns from the transistor runs would fail the row, and the remedy
+about 3.64 ns from the transistor runs (3.66 ns before the reset
+synchroniser) would fail the row, and the remedy
 then is a change of el_cal that decodes the next trim bits for both values
 of comp and selects with comp last, one multiplexer from the register.
 
@@ -1777,3 +1968,167 @@ which a supply change of about 0.12 V or a temperature change of about 35 C
 uses up at these rates. The recalibration rule of the datasheet (a change of
 0.1 V or 30 C since calibration) follows from that, with the shift taken as
 linear between the measured points; intermediate supplies were not run.
+
+16. Rows of the part as it ships
+================================
+
+The rows of sections 9 and 12 run a nominal part at code 0 with 5 mV at a
+0.9 V common mode, where the speed and power rows hold by 4.5% and 0.8%.
+Six project rows now measure the part as it ships, each on the extracted
+core with the schematic input switches. They are rows of
+signoff/ember_latch.toml, and the three that today's core misses stand in
+signoff/pending with their figures. The circuit is unchanged; the change of
+stage 2's timing that is to meet them is the subject of the design review's
+findings R19 to R21.
+
+16.1 Benches
+------------
+
+The following table gives each row, its bench and what it measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Bench
+     - What it measures
+   * - delay_calibrated
+     - at most 2.2 ns
+     - calibrate, 20 samples at each corner
+     - After the trip search at the kept code, decisions of -5, +5 and
+       -5 mV (benches/decision_times.inc); the slower of the rising and
+       falling decision
+   * - delay_common_mode
+     - at most 2.2 ns
+     - delay, at 0.7 V and 1.3 V (the row's `at` key on vcm)
+     - The delay row's bench at the two common modes, nominal devices
+   * - power_small_input
+     - at most 120 uW
+     - power, tt
+     - The power window of the power row at codes +15 and -15, with the
+       inputs 1 mV in place of 5 mV either side of the trip point; the
+       larger of the two codes
+   * - trim_monotonic
+     - at most 0
+     - trim_monotonic, nominal devices
+     - The trip point at every code from -15 to +15; the count of the 30
+       steps that do not move it up, and the smallest and largest step
+   * - offset_untrimmed_sigma
+     - reported
+     - offset_raw, 20 samples at each corner
+     - Sigma of the untrimmed offset (statistic "sigma")
+   * - clk_cap
+     - reported
+     - clk_cap
+     - The charge that the clock buffer delivers into the CLK pin at each
+       rising edge, over the supply (benches/clk_charge.inc, through a 0 V
+       probe in series with the pin alone)
+
+The trip search now finds both edges of the unresolved band in the
+calibrate bench (benches/trip_edges.inc). The upper edge is searched as
+before, each trial after a decision at -150 mV, so an unresolved trial
+reads as negative. The lower edge is then searched from above, each trial
+after a decision at +150 mV, in a window from 4.48 mV below the upper edge
+to 0.64 mV above it, in 8 steps of 20 uV. The row offset_trimmed takes the
+edge farther from zero. The other benches keep the upper edge alone.
+
+The trim_monotonic bench (benches/trim_sweep.inc) searches code -15 over
++-80 mV and each later code in a narrow window placed from the previous
+trip point and step (+-0.64 mV in 6 steps, 20 uV), and searches a code again
+over +-80 mV wherever its result falls in the outermost bin of that window,
+so a backward or a large step is measured and not clipped. A 40 ps time
+step would have saved a third of its CPU time, but it moved code -15 by
+59 uV and code +15 by 41 uV at tt, so the bench keeps 20 ps like the other
+searches.
+
+16.2 Figures on today's core
+----------------------------
+
+The following table gives the figures of the new rows in the CI run of
+commit b07c4c4 (.ci/run on a clean clone, 8 cores; extracted core,
+schematic switches; calibrate and offset_raw with their 20 samples at each
+corner, the others nominal). `signoff sim` of each bench at each corner
+gave the same figures while the benches were built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - delay_calibrated
+     - 1.348 to 1.421 ns
+     - 1.995 to 2.210 ns, sample 18 over 2.2 ns
+     - 1.133 to 1.181 ns
+   * - delay_common_mode, 0.7 V
+     - 1.810 ns
+     - 2.534 ns
+     - 1.552 ns
+   * - delay_common_mode, 1.3 V
+     - 1.300 ns
+     - no value
+     - 0.972 ns
+   * - power_small_input
+     - 120.32 uW
+     -
+     -
+   * - trim_monotonic (smallest step)
+     - 0 (1.74 mV, into -11)
+     - 0 (1.36 mV, into -11)
+     - 0 (2.02 mV, into -11)
+   * - offset_untrimmed_sigma
+     - 4.48 mV
+     - 4.78 mV
+     - 4.45 mV
+   * - clk_cap
+     - 9.79 fF
+     - 9.33 fF
+     - 10.06 fF
+
+delay_calibrated misses at ss_cold by 10 ps in one sample of 20. The
+nominal delay there is 2.10 ns at 5 mV, and a calibrated sample keeps a
+residual of up to 2.6 mV, so one of its two 5 mV decisions sees as little
+as 2.4 mV of overdrive. The held-out draw of the design review (R20) gave
+the same range (2.01 to 2.21 ns), so the miss is a property of the core
+and not of the draw.
+
+delay_common_mode misses at ss_cold at both common modes. At 0.7 V the
+pair has less overdrive and the delay is 2.534 ns. At 1.3 V neither 5 mV
+decision moves OUT, so the bench has no delay to measure and its run gives
+no value: in a copy of the deck, stage 2's outputs rose together to only
+0.68 V (LP) and 0.92 V (LN) before CLK fell, and OUT stayed low. D+ and D-
+fall faster at a high common mode, so both reset devices let go before the
+fixed slow CLKB_I edge has opened stage 2's tail, and stage 2 starts from a
+small difference (design review R19).
+
+power_small_input misses at tt by 0.32 uW. At 1 mV either side of the trip
+point stage 2 resolves later than at 5 mV, so its crowbar current flows
+longer: 120.32 uW at code +15 and 120.30 uW at code -15, against 118.98 and
+119.05 uW at 5 mV. The row power keeps its 5 mV bench until this row is
+met.
+
+The trim is monotonic at every corner. The smallest step is the one into
+code -11 at every corner, where bits 1 and 0 replace bit 2. The
+compression of the law alone would make the steps next to codes -15 and
++15 the smallest, so this carry points to the width scaling of one device
+a bit (R22), which the run does not separate from other causes. The step
+stays at least 1.36 mV. The planted fault trim_bit3_weight (bit 3 given 4 units),
+applied to a scratch copy, gave 2 backward steps (-7.38 mV into -7 and
+-7.47 mV into +8) at tt, so the row catches a weak major bit. The ranges
+agree with trim_range within 23 uV.
+
+The unresolved band, the lower edge less the upper, is 0.99 to 1.89 mV
+over the 20 samples at ss_cold and within +-0.01 mV (one step of the
+search) at tt and ff_hot. The worse edge moves the ss_cold figures of
+offset_trimmed from -0.65..+2.59 mV to -2.21..+2.59 mV, still within
++-4 mV.
+
+The CLK pin takes 17.6 fC at each rising edge at tt, 9.79 fF over the
+supply, which is 6.3 uW at 200 MHz from the clock driver's supply (4.9 uW
+at ss_cold, 7.9 uW at ff_hot) and is not in the macro's power.
+
+The sigma of the untrimmed offset is 4.5 to 4.8 mV over the 20 samples of
+each corner, so the trim range of 26.5 mV at ss_cold holds 5.5 sigma. The
+design review's held-out draw gave 6.6 mV at ss_cold (R19).

@@ -290,7 +290,110 @@ The controller bench on the fitted parameter sets gave the case below
        tb/known_misses.txt with their figures
      - listed misses
 
-6. Status
+6. Findings on the drawn core
+=============================
+
+The drawn macro (core extracted, switches schematic) was reviewed by reading
+its netlists, benches, layout script and picture, and by runs outside its
+own benches: a held-out mismatch draw, the crossings of the ranges on the
+extracted core, decisions of calibrated samples and power at small inputs.
+Every binding row held there. The following table lists the findings, and
+R25, which the benches of R20 to R22 brought up. A figure under "Covered by"
+comes from `signoff sim` of that bench on the extracted core (design notes,
+section 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R19
+     - Stage 2's tail is opened by a fixed slow edge (the 0.42/1.5 CLKB_I
+       pull-down), which does not follow stage 1. Where D+ and D- fall
+       faster, both reset devices let go before stage 2 has current, so it
+       starts from a small difference: at ss_cold the 5 mV delay rises from
+       2.10 ns at 0.9 V to 2.80 ns at 1.1 V, and stage 2's own mismatch
+       counts for more (untrimmed sigma 6.6 mV at ss_cold in a held-out
+       draw).
+     - High (the delay row holds only from 0.8 to 0.9 V at ss_cold)
+     - Open stage 2's tail from stage 1's own progress, not from a fixed
+       delay, and win back the delay margin. Not made yet.
+     - delay_common_mode at 0.7 V and 1.3 V at every corner: 2.534 ns at
+       0.7 V and no decision at 1.3 V at ss_cold; offset_untrimmed_sigma
+       reported at every corner
+     - open, delay_common_mode in signoff/pending
+   * - R20
+     - The delay row runs nominal devices at code 0, while a calibrated part
+       keeps a residual offset, so one of its 5 mV decisions has less
+       overdrive: 2.01 to 2.21 ns over 20 held-out calibrated samples at
+       ss_cold.
+     - High (the speed row fails on a real part)
+     - A row that times +5 and -5 mV decisions of each calibrated sample at
+       its kept code; margin on the nominal delay (with R19).
+     - delay_calibrated over 20 samples at every corner: 1.995 to 2.210 ns
+       at ss_cold, sample 18 over 2.2 ns
+     - open, delay_calibrated in signoff/pending
+   * - R21
+     - The power bench alternates 5 mV either side of the trip point, while
+       1 mV inputs resolve later and draw more, and the CLK pin's charge is
+       in no figure.
+     - High (the power row fails at small inputs)
+     - The power bench also runs 1 mV either side of the trip point at its
+       worst code; the CLK pin's capacitance is reported. Margin from
+       stage 2's timing and lighter wiring, not made yet.
+     - power_small_input at tt: 120.32 uW at code +15; clk_cap: 9.79 fF at
+       tt (6.3 uW from the clock driver at 200 MHz)
+     - open, power_small_input in signoff/pending
+   * - R22
+     - Each trim bit is drawn as one device whose width is its weight, so
+       the binary ratio rests on the width scaling of a narrow MOS
+       capacitor, and monotonicity was measured nowhere.
+     - Moderate
+     - A bench over all 31 codes that counts the steps that do not move the
+       trip point up (row trim_monotonic, at most 0). Unit devices for each
+       bit are for the next layout pass.
+     - trim_monotonic at every corner: 0 backward steps, smallest step
+       1.36 mV at ss_cold into -11; the planted trim_bit3_weight gives 2
+     - row met; drawing by unit devices open
+   * - R23
+     - The trip search counts an unresolved trial as negative, so
+       offset_trimmed reported the upper edge of the unresolved band only.
+     - Moderate
+     - The calibrate bench searches both edges and the row takes the one
+       farther from zero.
+     - calibrate over 20 samples at every corner: band 0.99 to 1.89 mV at
+       ss_cold, offset_trimmed -2.21 to +2.59 mV there
+     - closed
+   * - R24
+     - The controller released rst_n and sampled en across several flops
+       with no timing rule, so a release or an enable inside their skew
+       window could start a search from a mixed state.
+     - Moderate
+     - rst_n is released through a two-flop synchroniser (asynchronous
+       assert). en and recal are synchronous, with the window that the
+       flow reports, stated in the datasheet.
+     - logic_bench: 18 cases with the release and en within 100 ps of an
+       edge; flow rows with the new paths (setup 0.2435 ns, hold
+       0.1029 ns)
+     - closed
+   * - R25
+     - The trim bank's sign inverter (0.42/0.5) drives the D- decoders
+       slowly: the D- side follows a change of TRIM_S 1.89 ns after the pin
+       at tt and 3.16 ns after it at ss_cold (design notes, section 2.20).
+       The controller changes TRIM_S 0.3 ns after E4 and reads the vote of
+       E5, 5 ns after it, so at ss_cold about 1.5 ns remain.
+     - Minor (one corrupted vote of three is outvoted; offset_trimmed holds)
+     - None yet. A stronger sign inverter is for the next circuit change.
+       The trip searches put a clearing decision before every trial.
+     - offset_trimmed at every corner; the trip searches of every bench
+     - open
+
+7. Status
 =========
 
 A status of passes means that the covering bench met its row at tt, ss_cold
@@ -302,6 +405,13 @@ marked open on a part that is not built yet is listed in signoff/pending
 with that part. The reductions of R15 and R16 are not in signoff/pending,
 because their rows have no limit; they wait for a change of stage 1, whose
 sizes stand as named values at the top of layout/el_core.py.
+
+The findings on the drawn core (section 6) are judged by the rows of the
+CI run of commit b07c4c4, whose figures the design notes give in section
+16. A status of open with a row in signoff/pending means that the row is
+built and run in every CI run and that today's core misses it; those rows
+wait for the change of stage 2's timing. R22's row is met, and its fix in
+the layout (unit devices) is open. R25 is open with no row of its own.
 
 The controller bench's rows (R2, R5 and R10 in part, and R18) were judged
 by `signoff sim signoff/ember_latch.toml logic` at commit 61668ec on the

@@ -48,7 +48,10 @@ The analog macro `ember_latch` (ip/ember_latch.spice) has the following pins.
 The controller `el_cal` (rtl/el_cal.sv) has the ports clk, rst_n, en, recal,
 comp (inputs) and pd, cal, trim[4:0], ready (outputs). READY rises 22 clocks
 after enable and 2 clocks after a wake with a retained code. A high recal
-clears the retained code, so the next enable calibrates again.
+clears the retained code, so the next enable calibrates again. rst_n is
+asserted asynchronously and released through a two-flop synchroniser, and
+en and recal are synchronous to clk, with the setup and hold times of the
+datasheet (section 5.4).
 
 ## 3. Results
 
@@ -56,23 +59,24 @@ The datasheet (doc/datasheet.rst) gives the macro's characteristics, its
 timing, the recalibration rule, the input range and the layout. The
 following table repeats its table of every row. The figures come from
 `signoff run signoff/ember_latch.toml` and `signoff run signoff/el_core.toml`
-in the CI run of commit 7bc421e (.ci/run on a clean clone, 8 cores, 21.6
-minutes of wall time and 150 core-minutes of CPU time). "Extracted" means
+in the CI run of commit b07c4c4 (.ci/run on a clean clone, 8 cores, 13.8
+minutes of wall time and 85 core-minutes of CPU time). "Extracted" means
 the drawn core's extracted netlist (capacitance only) with the schematic
 input switches, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C) and ff_hot (ff, 1.98 V, 85 C); the offsets come from 20 fixed-seed
-mismatch samples at each corner. Both configurations gave SIGNOFF PASS, and
-the three planted faults (trim_bit3_weight and stage1_tail_width in the
-circuit, vote_from_last_decision in the controller) and the layout fault
-half_unit_steering were caught.
+mismatch samples at each corner. el_core gave SIGNOFF PASS and ember_latch
+SIGNOFF OPEN, with only the three rows of the part as it ships that
+signoff/pending lists open, and the three planted faults (trim_bit3_weight
+and stage1_tail_width in the circuit, vote_from_last_decision in the
+controller) and the layout fault half_unit_steering were caught.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Wrong decisions after calibration (function, function_tt) | 0 | 0 | every corner | extracted, controller co-simulated |
 | Clocks from enable to READY (ready) | at most 32 | 22 | every corner | extracted, controller co-simulated |
 | Wrong 5 mV decisions at the second edge after power-down (wake) | 0 | 0 | every corner | extracted, controller co-simulated |
-| Offset after calibration (offset_trimmed) | within +-4 mV | -1.04 to +2.59 mV | ss_cold sample 12 | extracted, 60 samples |
-| Offset after calibration, stretch (offset_trimmed_2mv) | within +-2 mV | 8 of 60 samples outside, worst 2.59 mV | ss_cold | extracted, 60 samples |
+| Offset after calibration, worse edge of the band (offset_trimmed) | within +-4 mV | -2.21 to +2.59 mV | ss_cold sample 12 | extracted, 60 samples |
+| Offset after calibration, stretch (offset_trimmed_2mv) | within +-2 mV | 10 of 60 samples outside, worst 2.59 mV | ss_cold (8), ff_hot (2) | extracted, 60 samples |
 | Offset before calibration, reported (offset_untrimmed) | none | -10.3 to +9.6 mV | 60 samples | extracted |
 | Trim range, smaller sign (trim_range) | at least 25 mV | 26.5 mV | ss_cold (34.3 mV tt, 39.8 mV ff_hot) | extracted |
 | Trim step, mean, reported (trim_lsb) | none | 1.77 to 2.66 mV | ss_cold to ff_hot | extracted |
@@ -82,20 +86,31 @@ half_unit_steering were caught.
 | Power-down current (sleep_current) | at most 100 nA | 4.8 nA | ff_hot | extracted |
 | Input-referred noise, stretch (noise) | below 600 uV | 341 uV | ff_hot | schematic stage 1, .noise estimate |
 | Model delay at 5 mV against the transistors (model) | within 20% | 7.4% | ss_cold (4.2% tt, 3.7% ff_hot) | model against extracted |
-| Failed checks of the controller bench (logic_bench) | 0 | 0 (16 listed misses) | 179 cases | model and RTL, Icarus |
+| Failed checks of the controller bench (logic_bench) | 0 | 0 (16 listed misses) | 197 cases | model and RTL, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | 90 checks | RTL, Icarus |
 | Routing and DRC violations of the controller (flow_violations) | 0 | 0 | routed | OpenROAD flow |
-| Worst setup slack, 5% derate (flow_setup_slack) | at least 0 | 0.264 ns | slow corner, comp to trim[2] | OpenROAD flow |
-| Worst hold slack, 5% derate (flow_hold_slack) | at least 0 | 0.161 ns | fast corner, recal to valid | OpenROAD flow |
+| Worst setup slack, 5% derate (flow_setup_slack) | at least 0 | 0.244 ns | slow corner, comp to trim[3] | OpenROAD flow |
+| Worst hold slack, 5% derate (flow_hold_slack) | at least 0 | 0.103 ns | fast corner, reset removal at trim[1] | OpenROAD flow |
 | Wrong decisions at 55% duty, project row (function_duty55) | 0 | 0 | every corner | extracted, controller co-simulated |
 | Input switch on-resistance at 0.9 V, project row (switch_ron) | at most 5 kohm | 1.03 kohm | ss_cold | schematic switches |
+| +-5 mV decisions of each calibrated sample, project row (delay_calibrated) | at most 2.2 ns | 2.21 ns, missed | ss_cold sample 18 (1.42 ns tt, 1.18 ns ff_hot) | extracted, 60 samples |
+| Delay at 0.7 V and 1.3 V common mode, project row (delay_common_mode) | at most 2.2 ns | no decision at 1.3 V, 2.53 ns at 0.7 V, missed | ss_cold (1.81 ns tt, 1.55 ns ff_hot) | extracted |
+| Power at 1 mV either side of the trip point, worst code, project row (power_small_input) | at most 120 uW | 120.32 uW, missed | tt, code +15 | extracted |
+| Trim steps that do not move the trip point up, project row (trim_monotonic) | 0 | 0 (smallest step 1.36 mV) | every corner | extracted |
+| Sigma of the offset before calibration, reported (offset_untrimmed_sigma) | none | 4.78 mV | ss_cold (4.48 mV tt, 4.45 mV ff_hot) | extracted, 20 samples a corner |
+| CLK pin capacitance, reported (clk_cap) | none | 10.06 fF | ff_hot (9.79 fF tt) | extracted |
 | Input pin capacitance at 10 MHz, reported (input_cap) | none | 160.4 fF | ff_hot, evaluation | extracted |
 | Kick on one input pin through 1 kohm, reported (kick) | none | 68.4 mV | ff_hot | extracted |
 | Kick across the pins, reported (kick_diff) | none | 2.3 mV | ff_hot | extracted |
 | Trip shift with INN through 10 ohm, reported (unequal_sources_shift) | none | 13.8 mV | ff_hot (12.0 mV tt, 9.5 mV ss_cold) | extracted |
 
 The power and delay rows hold with little margin (0.8% and 4.5%), and the
-trim range at ss_cold by 1.5 mV. The stretch row on the offset after
+trim range at ss_cold by 1.5 mV. The rows of the part as it ships show what
+that margin leaves: a calibrated sample at ss_cold needs up to 2.21 ns for
+a 5 mV decision, the delay row is lost at ss_cold at 0.7 V and 1.3 V of
+common mode, and 1 mV inputs at the worst trim code draw 120.32 uW at tt.
+These three project rows stand in signoff/pending until stage 2's timing
+is changed. The stretch row on the offset after
 calibration misses at 8 of 60 samples. The input pins' capacitance, their
 kick and the shift of the trip point with unequal source impedances are
 reported without a limit; their reduction needs a change of stage 1, which
@@ -122,8 +137,9 @@ The design notes (doc/design_notes.rst) record every design failure with
 its cause and fix, the corner crossings, the model, the controller bench,
 the flow, the sweeps and the CPU time; the review of the plan and of the
 first cut is in doc/design_review.rst. signoff/pending, which CI prints,
-holds no binding row; it lists the missed stretch row on the offset after
-calibration with its best figure.
+holds no binding row; it lists the three missed project rows of the part as
+it ships and the missed stretch row on the offset after calibration, each
+with its best figure.
 
 ## 4. Set-up
 
