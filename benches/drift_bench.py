@@ -20,9 +20,13 @@ def body(path):
 
 
 def calibrate():
-    """The controller's code after calibration, power-down and wake, and the trip point there."""
+    """The controller's code after calibration, power-down and wake, and the trip point there.
+
+    The held-code deck searches the upper edge of the unresolved band alone,
+    so the calibrate deck's upper edge is the one that it must match.
+    """
     output = run(assemble("EMBER-LATCH drift, calibration", body(BENCHES / "calibrate.sp")), "calibrate")
-    return int(round(figures(output, "code_after")[-1])), figures(output, "offset_mv")[-1]
+    return int(round(figures(output, "code_after")[-1])), figures(output, "offset_upper_mv")[-1]
 
 
 def held_pins(code):

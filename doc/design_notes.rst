@@ -1969,6 +1969,16 @@ uses up at these rates. The recalibration rule of the datasheet (a change of
 0.1 V or 30 C since calibration) follows from that, with the shift taken as
 linear between the measured points; intermediate supplies were not run.
 
+Since the calibrate deck reports the edge of the unresolved band farther
+from zero (section 16), the drift bench compares the held code's trip point
+at the corner with the calibrate deck's upper edge, which is the edge that
+the held-code deck searches. Without that change every ss_cold sample whose
+lower edge is the worse one would stop the bench, since the band there
+reaches 1.9 mV against the 0.25 mV match. One nominal run after the change
+(`signoff sim sweeps/ember_latch_drift.toml drift --corner ss_cold
+--samples 0`) gave 0.42 mV from both decks and a largest residual of
+0.56 mV; the 40 samples of the table were not run again.
+
 16. Rows of the part as it ships
 ================================
 
