@@ -68,6 +68,12 @@ foreach level -5e-3 5e-3 -5e-3 -5e-3
 end
 let first_edge = floor(t_decided / 5e-9 + 0.5) + 2
 let last_edge = first_edge + 2
+
+* The +5 mV decision's edge must be the one 7 ns after t_decided
+meas tran t_plus_edge when v(clk)=$&half rise=$&first_edge
+if abs(t_plus_edge - t_decided - 7e-9) > 0.5e-9
+  echo "Error: rise $&first_edge of CLK is not the edge of the +5 mV decision"
+end
 .include decision_times.inc
 if timed < 2
   echo "Error: $&timed of the two 5 mV decisions at the kept code moved OUT"

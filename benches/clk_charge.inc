@@ -9,7 +9,7 @@
 * 0.3 ns before the next rising edge. Leaves clk_charge_fc (mean charge per
 * rising edge), clk_cap_ff (that charge over the supply), clk_cap_fall_ff
 * (the falling edges' charge over the supply) and clk_power_uw (the
-* driver's power into the pin at the clock's own rate).
+* driver's power into the pin at the period of the last edge measured).
 
 let supply = 2 * half
 let charge_rise = 0
@@ -38,8 +38,8 @@ end
 if counted < 1
   echo "Error: no clock edge was measured"
 end
-let period_mean = (t_next - t_rise)
+let period = t_next - t_rise
 let clk_charge_fc = charge_rise / counted * 1e15
 let clk_cap_ff = clk_charge_fc / supply
 let clk_cap_fall_ff = -charge_fall / counted * 1e15 / supply
-let clk_power_uw = clk_charge_fc * 1e-15 * supply / period_mean * 1e6
+let clk_power_uw = clk_charge_fc * 1e-15 * supply / period * 1e6

@@ -84,7 +84,9 @@ let largest_step_mv = smallest_step_mv
 let index = 1
 while index < 31
   let step_mv = (trips[index] - trips[index - 1]) * 1e3
-  if step_mv <= 0
+  * A step within two bins of the search (0.04 mV) is not counted as a move
+  * up, so a bank that does nothing cannot pass on the search's own jitter
+  if step_mv <= 0.04
     let nonmonotonic_steps = nonmonotonic_steps + 1
   end
   if step_mv < smallest_step_mv

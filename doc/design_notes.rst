@@ -2023,7 +2023,8 @@ The following table gives each row, its bench and what it measures.
      - at most 0
      - trim_monotonic, nominal devices
      - The trip point at every code from -15 to +15; the count of the 30
-       steps that do not move it up, and the smallest and largest step
+       steps that do not move it up by more than 0.04 mV (two bins of the
+       search), and the smallest and largest step
    * - offset_untrimmed_sigma
      - reported
      - offset_raw, 20 samples at each corner

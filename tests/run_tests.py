@@ -850,6 +850,8 @@ TESTS = {
         check_trim_sweep({-14: 6.0, 4: 6.5, 10: 2.0}, 0, 2.0, 10, 6.5, retried=4),
     "trim sweep fits its transient with every code retried":
         check_trim_sweep({code: 0.5 if code % 2 else 5.5 for code in TRIM_CODES}, 0, 0.5, None, 5.5, retried=30),
+    "trim sweep counts a step of 0.02 mV into +3 as not moving up":
+        check_trim_sweep({3: 0.02}, 1, 0.02, 3, 2.4),
     "trim sweep fails without a trim pin": check_trim_sweep_without_pin,
     "trim sweep fails past the end of the transient": check_trim_sweep_cut_short,
     "trim sweep fails beyond the retry window": check_trim_sweep_outside,
