@@ -283,9 +283,10 @@ measured range.
 -----------------------------------------------------------
 
 A first version of the trip search skipped the clearing decision before a
-trial whenever OUT already sat at the clearing level. In the power bench at
-tt the search at code -15, which follows the code +15 windows, then ended at
-+0.01 mV in place of -34.5 mV: its first trial came 2 ns after TRIM_S fell,
+trial whenever OUT already sat at the clearing level. In the power bench
+at tt (`signoff sim`, extracted core) the search at code -15, which
+follows the code +15 windows, then ended at +0.01 mV in place of -34.5 mV:
+its first trial came 2 ns after TRIM_S fell,
 read the old code's sign, and every later trial read high. In a copy of the
 deck the D- bank's decoder input (the trim bank's sign inverter, 0.42/0.5)
 crossed half the supply 1.89 ns after the TRIM_S pin at tt and 3.16 ns
@@ -299,7 +300,8 @@ E5 (design review R25).
 -----------------------------------------------------------------------
 
 With the skip of 2.20 limited to trials after the first, the trim sweep at
-ss_cold still gave trip points up to 0.1 mV away from a sweep with a
+ss_cold (`signoff sim` of trim_monotonic and a copy of its deck that prints
+every trial, extracted core) still gave trip points up to 0.1 mV away from a sweep with a
 clearing decision before every trial (code +1 at 2.436 mV against 2.516 mV,
 smallest step 1.27 mV against 1.36 mV), because near the trip point a
 decision depends on the one before it: OUT sat at 0.5 to 1.4 V on the
