@@ -768,6 +768,96 @@ def check_clk_charge_few_edges(folder):
     return ""
 
 
+def replaced(text, old, new):
+    if old not in text:
+        raise ValueError(f"{old!r} is not in the case")
+    return text.replace(old, new)
+
+
+def capture_case(upper=0.4123e-3, crawl_upper=0.45, crawl_lower=0.27):
+    text = (CASES / "capture_known.sp").read_text()
+    return replaced(text, ".param upper=0.4123e-3 lower=-1.0377e-3 near=0.1e-3 crawl_upper=0.45 crawl_lower=0.27",
+                    f".param upper={upper} lower=-1.0377e-3 near=0.1e-3 "
+                    f"crawl_upper={crawl_upper} crawl_lower={crawl_lower}")
+
+
+def check_capture(crawl_upper, crawl_lower):
+    def check(folder):
+        output = run_deck(capture_case(crawl_upper=crawl_upper, crawl_lower=crawl_lower), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        expected = {"capture_upper_mv": 0.4123, "capture_lower_mv": -1.0377,
+                    "capture_upper_last": crawl_upper / 1.8, "capture_lower_last": crawl_lower / 1.8,
+                    "capture_worst": max(crawl_upper, crawl_lower) / 1.8}
+        for name, value in expected.items():
+            found = figure(output, name)
+            if abs(found - value) > 1e-5:
+                return f"{name} {found:.6g}, expected {value:.6g}"
+        return ""
+    return check
+
+
+def check_capture_outside(folder):
+    output = run_deck(capture_case(upper=0.9e-3), folder)
+    if "Error: the captured trip point lies at an end of its window" not in output:
+        return "a captured edge outside its window was not reported as an error"
+    return ""
+
+
+def check_capture_without_flip_flop(folder):
+    text = re.sub(r"(?m)^acapture.*\n", "", capture_case())
+    output = run_deck(text, folder)
+    if not has_error(output):
+        return "a missing capture flip-flop did not stop the capture bisection"
+    return ""
+
+
+def settle_case(delay_rise, delay_fall, trip_low=-20e-3, trip_high=20e-3, band_low=0, band_high=0):
+    text = (CASES / "settle_known.sp").read_text()
+    text = replaced(text, ".param delay_rise=1.3n delay_fall=0.6n trip_low=-20m trip_high=20m",
+                    f".param delay_rise={delay_rise}n delay_fall={delay_fall}n "
+                    f"trip_low={trip_low} trip_high={trip_high}")
+    for name, value in (("trip_low", trip_low), ("band_low", band_low),
+                        ("trip_high", trip_high), ("band_high", band_high)):
+        text, count = re.subn(rf"(?m)^let {name} = .*$", f"let {name} = {value}", text)
+        if count != 1:
+            raise ValueError(f"the case sets {name} {count} times")
+    return text
+
+
+def check_settle(delay_rise, delay_fall, input_rise, input_fall, **trips):
+    def check(folder):
+        output = run_deck(settle_case(delay_rise, delay_fall, **trips), folder)
+        if has_error(output):
+            return "ngspice reported an error"
+        # The stand-in's bridges see a crossing at the first time point past
+        # it, so its delays are known to about one 20 ps step
+        expected = {"settle_rise_ns": (delay_rise, 0.03), "settle_fall_ns": (delay_fall, 0.03),
+                    "settle_worst_ns": (max(delay_rise, delay_fall), 0.03),
+                    "input_rise_mv": (input_rise, 1e-6), "input_fall_mv": (input_fall, 1e-6)}
+        for name, (value, tolerance) in expected.items():
+            found = figure(output, name)
+            if abs(found - value) > tolerance:
+                return f"{name} {found:.4f}, expected {value}"
+        return ""
+    return check
+
+
+def check_settle_late(folder):
+    output = run_deck(settle_case(5.0, 0.6), folder)
+    if "Error: the decision does not follow a rise change 4.5 ns ahead of the edge" not in output:
+        return "a code that settles after 4.5 ns was not reported as an error"
+    return ""
+
+
+def check_settle_without_pin(folder):
+    text = re.sub(r"(?m)^vset_s .*\n", "", settle_case(1.3, 0.6))
+    output = run_deck(text, folder)
+    if not has_error(output):
+        return "a missing TRIM_S source did not stop the settling bisection"
+    return ""
+
+
 TESTS = {
     "plot readers take overdrives and samples in order, and fail on none": check_plot_readers,
     "trip search finds +3.3 mV": check_trip(3.3),
@@ -863,6 +953,18 @@ TESTS = {
     "clock charge finds 45 fF": check_clk_charge(45),
     "clock charge fails without the probe": check_clk_charge_without_probe,
     "clock charge fails when the clock stops early": check_clk_charge_few_edges,
+    "capture bisection finds +0.4123 and -1.0377 mV, worst 0.25 of the supply at the upper edge":
+        check_capture(0.45, 0.27),
+    "capture bisection takes 0.25 of the supply at the lower edge, in the other order":
+        check_capture(0.27, 0.45),
+    "capture bisection fails with the edge outside its window": check_capture_outside,
+    "capture bisection fails without the capture flip-flop": check_capture_without_flip_flop,
+    "trim settling finds 1.3 ns rising over 0.6 ns falling, inputs +-10 mV": check_settle(1.3, 0.6, 10, -10),
+    "trim settling finds 1.3 ns falling over 0.6 ns rising": check_settle(0.6, 1.3, 10, -10),
+    "trim settling places the inputs by the band and for a trim that lowers the trip point":
+        check_settle(1.3, 0.6, -8.5, 10, trip_low=20e-3, trip_high=-20e-3, band_high=9.5e-3),
+    "trim settling fails when the code settles after 4.5 ns": check_settle_late,
+    "trim settling fails without the TRIM_S source": check_settle_without_pin,
 }
 
 
