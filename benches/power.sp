@@ -6,7 +6,7 @@ EMBER-LATCH active power at 200 MHz, trim codes +15 and -15
 * Each code shifts the trip point by tens of millivolts, so its trip point is
 * found first, and the decisions then alternate 5 mV either side of it, as
 * they do around zero at code 0, and then 1 mV either side of it, where
-* stage 2 takes longer to resolve and draws more.
+* stage 2 takes longer to resolve. The power is the worst of the four.
 
 .include ../ip/ember_latch.spice
 .include fixture.inc
@@ -58,13 +58,16 @@ let power_small_minus15_uw = power_window_uw
 * Figures
 let trip_plus15_mv = trip_plus15 * 1e3
 let trip_minus15_mv = trip_minus15 * 1e3
+let power_small_uw = power_small_plus15_uw
+if power_small_minus15_uw > power_small_uw
+  let power_small_uw = power_small_minus15_uw
+end
 let power_uw = power_plus15_uw
 if power_minus15_uw > power_uw
   let power_uw = power_minus15_uw
 end
-let power_small_uw = power_small_plus15_uw
-if power_small_minus15_uw > power_small_uw
-  let power_small_uw = power_small_minus15_uw
+if power_small_uw > power_uw
+  let power_uw = power_small_uw
 end
 print trip_plus15_mv
 print trip_minus15_mv

@@ -32,11 +32,10 @@ xdn1   clk_i clkn   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=
 xdn2   clk_i enb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds clk_i low in power-down
 
 * Stage 2 tail driver
-* clkb_i follows clk_i rather than the gate, and its falling edge is slowed
-* by a long pull-down, so the stage 2 tail opens only as D+ and D- start to
-* fall. Until then the reset devices hold LP and LN low against the tail, and
-* that crowbar current was the largest part of stage 2's power.
+* clkb_i follows clk_i rather than the gate, so the stage 2 tail opens as
+* soon as stage 1 starts to integrate and carries its full current before
+* D+ and D- fall far enough to release the reset devices.
 xbp    clkb_i clk_i vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tail off at precharge
-xbn    clkb_i clk_i vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ tail opens after D+ and D- start to fall
+xbn    clkb_i clk_i vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ tail has current before the reset devices let go
 
 .ends el_clkgate

@@ -6,7 +6,7 @@
 
 * Clocked tail
 * L is 0.2 um because pfet_01v8 at 0.15 um leaks about 50 nA/um at ff_hot.
-xtail  tail  clkb_i vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.2  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ crowbar and power against delay, 2.10 ns at ss_cold
+xtail  tail  clkb_i vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.2  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ resolves 5 mV at 1.3 V common mode at ss_cold
 
 * Cross-coupled pair
 xpp    lp    ln     tail  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pull-up to full swing

@@ -13,8 +13,8 @@
 * avoid the leakage of a 0.15 um pfet_01v8 at ff_hot (about 50 nA/um).
 
 * Sign inverter
-xmsn    sign_n  trim_s   vss     vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.5    ad=0.122  as=0.122  pd=1.42  ps=1.42
-xmsp    sign_n  trim_s   vdd     vdd  sky130_fd_pr__pfet_01v8   w=0.42  l=0.5    ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmsn    sign_n  trim_s   vss     vss  sky130_fd_pr__nfet_01v8   w=1.5   l=0.15   ad=0.435  as=0.435  pd=3.58  ps=3.58  $ D- side follows TRIM_S within 1 ns
+xmsp    sign_n  trim_s   vdd     vdd  sky130_fd_pr__pfet_01v8   w=4     l=0.35   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ drives the D- decoder gates, 0.83 ns at ss_cold
 
 * D+ bit 3
 xmp3pa  ctl_p3  trim_s   vdd     vdd  sky130_fd_pr__pfet_01v8   w=2     l=0.35   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ holds off-state S/D against coupling
@@ -81,59 +81,59 @@ xmnhnb  stk_nh  trim_s   vss     vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.15  
 * ----------------------------------------------------------------------------
 
 * Half unit
-xcph    ctl_ph  dp       ctl_ph  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.23   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ half the unit step
+xcph    ctl_ph  dp       ctl_ph  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.175  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ half the unit step
 
 * Bit 0
-xcp0_0  ctl_p0  dp       ctl_p0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 31 mV at code 15 at ss_cold, trim_range bench
+xcp0_0  ctl_p0  dp       ctl_p0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 31 mV at code 15 at ss_cold, LSB near 2 mV
 
 * Bit 1
-xcp1_0  ctl_p1  dp       ctl_p1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp1_1  ctl_p1  dp       ctl_p1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp1_0  ctl_p1  dp       ctl_p1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp1_1  ctl_p1  dp       ctl_p1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * Bit 2
-xcp2_0  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp2_1  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp2_2  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp2_3  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp2_0  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp2_1  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp2_2  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp2_3  ctl_p2  dp       ctl_p2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * Bit 3
-xcp3_0  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp3_1  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp3_2  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp3_3  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp3_4  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp3_5  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp3_6  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcp3_7  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_0  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_1  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_2  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_3  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_4  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_5  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_6  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcp3_7  ctl_p3  dp       ctl_p3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * D- bank
 * ----------------------------------------------------------------------------
 
 * Half unit
-xcnh    ctl_nh  dn       ctl_nh  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.23   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ half the unit step
+xcnh    ctl_nh  dn       ctl_nh  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.175  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ half the unit step
 
 * Bit 0
-xcn0_0  ctl_n0  dn       ctl_n0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 31 mV at code 15 at ss_cold, trim_range bench
+xcn0_0  ctl_n0  dn       ctl_n0  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 31 mV at code 15 at ss_cold, LSB near 2 mV
 
 * Bit 1
-xcn1_0  ctl_n1  dn       ctl_n1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn1_1  ctl_n1  dn       ctl_n1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn1_0  ctl_n1  dn       ctl_n1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn1_1  ctl_n1  dn       ctl_n1  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * Bit 2
-xcn2_0  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn2_1  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn2_2  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn2_3  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn2_0  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn2_1  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn2_2  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn2_3  ctl_n2  dn       ctl_n2  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * Bit 3
-xcn3_0  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn3_1  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn3_2  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn3_3  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn3_4  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn3_5  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn3_6  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
-xcn3_7  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.43   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_0  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_1  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_2  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_3  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_4  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_5  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_6  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
+xcn3_7  ctl_n3  dn       ctl_n3  vss  sky130_fd_pr__nfet_01v8   w=0.42  l=0.32   ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 .ends el_trim
