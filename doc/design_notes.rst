@@ -320,6 +320,56 @@ internal rst_sync_n in power_up, so any slip of the synchroniser failed all
 calibration now checks instead that the controller stays idle at every
 edge before E0 and that cal is high, pd low and the code 0 at E0.
 
+2.23 Stage 3 crawled through the low phase at ss_cold
+-----------------------------------------------------
+
+On the previous drawn core the row out_capture gave 0.498 of the supply at
+ss_cold (`signoff sim` of out_capture, extracted core), against 0.0003 at
+tt and 0.0002 at ff_hot. A copy of the ss_cold deck that saved the inner
+nodes showed the worst trial: stage 2 sat with LP and LN near 0.7 V for the
+whole high phase, resolved only in the reset transient when CLK fell (LP
+1.07 V, LN 0.09 V), and left stage 3 with OUT at 0.76 V and OUTB at 0.70 V,
+which the NAND loop then moved apart by only 0.3 V in 1.4 ns. At ss_cold
+(ss, 1.62 V, -40 C) the thresholds of nfet_01v8 and pfet_01v8 add up to
+nearly the supply, so at a latch's metastable level both devices of each
+inverter barely conduct. A stand-alone pair of cross-coupled inverters
+(hand deck, 0.84/0.15 and 1.68/0.2, 5 fF a node) resolved 1 uV in 0.72 ns
+at tt and not within 5 ns at ss_cold. Keepers of 1.0/0.2 in place of
+0.42/0.2 left out_capture at 0.45 in the same deck.
+
+Stage 3 now keeps its input devices and their precharged setb and rstb, and
+its NAND latch runs on two inner nodes (q, qb) that carry only the latch's
+own gates and one output inverter each, with low-threshold devices in the
+loop (nfet_01v8_lvt 0.84/0.15 and pfet_01v8_lvt 0.6/0.5). The stand-alone
+latch of those devices has a time constant of 108 ps at ss_cold, 43 ps at
+tt and 31 ps at ff_hot, and out_capture fell to at most 5e-5 of the supply at
+every corner in the edited deck. OUT and OUTB are driven by inverters from
+qb and q, which adds one gate to the delay (about 0.1 ns at ss_cold).
+
+2.24 A stage 3 that held its state on its input nodes widened the band
+-----------------------------------------------------------------------
+
+A first version of the new stage 3 set and reset its cross-coupled latch
+directly from the differential input devices. It removed the crawl, but the
+unresolved band grew from 0.01 mV to 0.53 mV at tt and 1.19 mV at ff_hot
+(copies of the out_capture deck, edited extracted netlist). The input
+device on the side whose node holds the old state high returns that node's
+charge into the other stage 2 output as it turns on, which favours the
+previous decision, so the latch became hysteretic. The kept version puts
+setb and rstb ahead of the latch, and both are precharged high at the start
+of every decision, so the charge that they return does not depend on the
+last decision. The band is back to 0.01 mV at tt and ff_hot.
+
+2.25 Low-threshold PMOS leaked in power-down
+--------------------------------------------
+
+With pfet_01v8_lvt 1.0/0.35 in stage 3's loop, the power-down current at
+ff_hot rose from 4.1 nA to 411 nA (`signoff sim` of sleep on an edited
+extracted netlist), against 100 nA. The nfet_01v8_lvt devices add 0.1 nA.
+At 0.6/0.5 the low-threshold PMOS leaks 44 nA a latch in a stand-alone
+deck at ff_hot, and the macro's power-down current is 48.8 nA in the
+edited deck, while the latch keeps a time constant of 108 ps at ss_cold.
+
 3. Open points of the first cut
 ===============================
 
