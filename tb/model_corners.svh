@@ -7,17 +7,17 @@
 //   ff_hot   build/model_ff_hot/spec/model/ff_hot/command.log
 // ============================================================================
 
-`define TT_T0                    0.8221
-`define TT_TAU                   0.10446
-`define TT_STEP                  0.00287362
-`define TT_COMPRESSION           0.01702
+`define TT_T0                    0.65144
+`define TT_TAU                   0.06689
+`define TT_STEP                  0.00341611
+`define TT_COMPRESSION           0.00907
 
-`define SS_COLD_T0               0.8711
-`define SS_COLD_TAU              0.23112
-`define SS_COLD_STEP             0.00211722
-`define SS_COLD_COMPRESSION      0.0131
+`define SS_COLD_T0               0.74391
+`define SS_COLD_TAU              0.14769
+`define SS_COLD_STEP             0.00234729
+`define SS_COLD_COMPRESSION      0.0043
 
-`define FF_HOT_T0                0.7556
-`define FF_HOT_TAU               0.07551
-`define FF_HOT_STEP              0.00346725
-`define FF_HOT_COMPRESSION       0.02025
+`define FF_HOT_T0                0.57786
+`define FF_HOT_TAU               0.04498
+`define FF_HOT_STEP              0.00418359
+`define FF_HOT_COMPRESSION       0.01197
