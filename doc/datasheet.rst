@@ -9,8 +9,10 @@ EMBER-LATCH is a self-calibrating clocked comparator for SKY130 at 1.8 V. It
 makes one decision at every rising clock edge at up to 200 MHz and holds it
 on OUT for the whole period. The analog macro (ember_latch) is a three-stage
 dynamic comparator: a double-tail current-sense first stage with its tail
-and input pair stacked, a cross-coupled latch, and an SR output latch that
-leaves OUT unchanged when the latch has not resolved. Its offset is removed
+and input pair stacked, a cross-coupled latch whose tail opens with the clock, and an SR output
+latch that leaves OUT unchanged when the latch has not resolved and
+regenerates on low-threshold inner nodes, so OUT is at a rail at the next
+capture edge. Its offset is removed
 by a sign-magnitude bank of switched nfet_01v8 MOS capacitors on the first
 stage's outputs (a sign bit and four binary-weighted bits, and a half unit
 that makes the search round). CMOS transmission gates short both inputs to
@@ -128,12 +130,15 @@ section 4 holds.
 
 The following table gives every row of the specification and of the
 project, with its limit, the worst figure over the corners and where it
-occurs. The figures come from `signoff run signoff/ember_latch.toml` and
-`signoff run signoff/el_core.toml` in the CI run of commit b07c4c4 (.ci/run on
-a clean clone, 8 cores). "Extracted" means the drawn core's extracted
-netlist (capacitance only) with the schematic input switches. The rows after
-the specification's measure the part as it ships: calibrated samples,
-common modes away from 0.9 V, small inputs and every trim code.
+occurs. The figures come from `signoff run signoff/ember_latch.toml -j 8`
+of commit 871ebb4 (8 cores, before the trim_bit3_weight fault was aimed at
+trim_monotonic) and `signoff run signoff/el_core.toml` of the same commit,
+whose verdict was SIGNOFF PASS; core_delay comes from `signoff sim` of its
+bench at ss_cold. "Extracted" means the redrawn core's extracted netlist
+(capacitance only) with the schematic input switches. The rows after the
+specification's measure the part as it ships: calibrated samples, common
+modes away from 0.9 V, small inputs, every trim code, OUT at the capture
+edge and the trim code's settling.
 
 .. list-table::
    :header-rows: 1
@@ -158,65 +163,64 @@ common modes away from 0.9 V, small inputs and every trim code.
      - 0
      - every corner
      - extracted, controller co-simulated
-   * - Offset after calibration, edge of the unresolved band farther from
-       zero (offset_trimmed)
+   * - Offset after calibration, edge of the unresolved band farther from zero (offset_trimmed)
      - within +-4 mV
-     - -2.21 to +2.59 mV
-     - ss_cold sample 12
+     - -2.43 to +1.85 mV
+     - ss_cold sample 7
      - extracted, 60 samples
    * - Offset after calibration, stretch (offset_trimmed_2mv)
      - within +-2 mV
-     - 10 of 60 samples outside, worst 2.59 mV
-     - ss_cold (8), ff_hot (2)
+     - 1 of 60 samples outside, worst -2.43 mV
+     - ss_cold sample 7
      - extracted, 60 samples
    * - Offset before calibration, reported (offset_untrimmed)
      - none
-     - -10.3 to +9.6 mV
+     - -15.5 to +14.8 mV
      - 60 samples
      - extracted
    * - Trim range, smaller sign (trim_range)
      - at least 25 mV
-     - 26.5 mV
-     - ss_cold (34.3 mV tt, 39.8 mV ff_hot)
+     - 33.0 mV
+     - ss_cold (53.1 mV at most, ff_hot)
      - extracted
    * - Trim step, mean, reported (trim_lsb)
      - none
-     - 1.77 to 2.66 mV
+     - 2.20 to 3.54 mV
      - ss_cold to ff_hot
      - extracted
    * - Delay, CLK to OUT at 5 mV (delay)
      - at most 2.2 ns
-     - 2.10 ns
-     - ss_cold (1.38 ns tt, 1.15 ns ff_hot)
+     - 1.53 ns
+     - ss_cold (0.80 ns at ff_hot)
      - extracted
    * - Delay of the drawn core alone (core_delay, el_core)
      - at most 2.2 ns
-     - 2.10 ns
+     - 1.55 ns
      - ss_cold
-     - extracted
-   * - Active power at 200 MHz, worst trim code (power)
+     - extracted, signoff sim
+   * - Active power at 200 MHz, worst trim code and input (power)
      - at most 120 uW
-     - 119.0 uW
+     - 98.7 uW
      - tt
      - extracted
    * - Power-down current (sleep_current)
      - at most 100 nA
-     - 4.8 nA
+     - 48.0 nA
      - ff_hot
      - extracted
    * - Input-referred noise, stretch (noise)
      - below 600 uV
-     - 341 uV
+     - 339 uV
      - ff_hot
      - schematic stage 1, .noise estimate
    * - Model delay at 5 mV against the transistors (model)
      - within 20%
-     - 7.4%
-     - ss_cold (4.2% tt, 3.7% ff_hot)
+     - 9.9%
+     - ff_hot (2.5% ss_cold)
      - model against extracted
    * - Failed checks of the controller bench (logic_bench)
      - 0
-     - 0 (16 listed misses)
+     - 0 (5 listed misses)
      - 197 cases
      - model and RTL, Icarus
    * - Unknown outputs after reset (logic_reset)
@@ -249,74 +253,78 @@ common modes away from 0.9 V, small inputs and every trim code.
      - 1.03 kohm
      - ss_cold
      - schematic switches
-   * - +5 mV and -5 mV decisions of each calibrated sample at its kept
-       code, project row (delay_calibrated)
+   * - +5 mV and -5 mV decisions of each calibrated sample at its kept code, project row (delay_calibrated)
      - at most 2.2 ns
-     - 2.21 ns, missed
-     - ss_cold sample 18 (1.42 ns tt, 1.18 ns ff_hot)
+     - 1.68 ns
+     - ss_cold sample 9 (0.80 ns least)
      - extracted, 60 samples
-   * - Delay at 5 mV, 0.7 V and 1.3 V common mode, project row
-       (delay_common_mode)
+   * - Delay at 5 mV, 0.7 V and 1.3 V common mode, project row (delay_common_mode)
      - at most 2.2 ns
-     - no decision at 1.3 V, 2.53 ns at 0.7 V, missed
-     - ss_cold (1.81 ns tt, 1.55 ns ff_hot, both at 0.7 V)
+     - 1.96 ns
+     - ss_cold, 1.3 V (0.70 ns least)
      - extracted
-   * - Active power at 200 MHz, worst trim code, 1 mV either side of the
-       trip point, project row (power_small_input)
+   * - Active power at 200 MHz, worst trim code, 1 mV either side of the trip point, project row (power_small_input)
      - at most 120 uW
-     - 120.32 uW, missed
-     - tt, code +15
+     - 98.7 uW
+     - tt
      - extracted
-   * - Trim steps that do not move the trip point up, project row
-       (trim_monotonic)
+   * - Trim steps that do not move the trip point up, project row (trim_monotonic)
      - 0
-     - 0 (smallest step 1.36 mV)
-     - every corner (smallest at ss_cold, into code -11)
+     - 0
+     - every corner
      - extracted
-   * - Sigma of the offset before calibration, reported
-       (offset_untrimmed_sigma)
+   * - OUT's distance from its nearer rail 50 ps before the capture edge near the trip point, over the supply, project row (out_capture)
+     - at most 0.1
+     - 2.5e-5
+     - ss_cold
+     - extracted
+   * - Shortest lead of a TRIM_S or TRIM_M3 change ahead of a clock edge whose decision follows it, project row (trim_settle)
+     - at most 1 ns
+     - 0.65 ns
+     - ss_cold (0.32 ns least)
+     - extracted
+   * - Sigma of the offset before calibration, reported (offset_untrimmed_sigma)
      - none
-     - 4.78 mV
-     - ss_cold (4.48 mV tt, 4.45 mV ff_hot)
+     - 4.67 to 6.68 mV
+     - over the corners
      - extracted, 20 samples a corner
-   * - CLK pin capacitance from the clock driver's charge, reported
-       (clk_cap)
+   * - CLK pin capacitance from the clock driver's charge, reported (clk_cap)
      - none
-     - 10.06 fF
-     - ff_hot (9.79 fF tt, 9.33 fF ss_cold)
+     - 7.33 to 8.02 fF
+     - over the corners
      - extracted
    * - Input pin capacitance at 10 MHz, reported (input_cap)
      - none
-     - 160.4 fF
-     - ff_hot, evaluation
+     - 120.9 to 140.9 fF
+     - over the corners
      - extracted
    * - Kick on one input pin through 1 kohm, reported (kick)
      - none
-     - 68.4 mV
-     - ff_hot
+     - 28.0 to 59.1 mV
+     - over the corners
      - extracted
    * - Kick across the pins, reported (kick_diff)
      - none
-     - 2.3 mV
-     - ff_hot
+     - 0.91 to 1.25 mV
+     - over the corners
      - extracted
    * - Trip shift with INN through 10 ohm, reported (unequal_sources_shift)
      - none
-     - 13.8 mV
-     - ff_hot (12.0 mV tt, 9.5 mV ss_cold)
+     - 9.5 to 16.8 mV
+     - over the corners
      - extracted
 
 Stretch rows gate nothing and are printed. The noise row is an estimate from
 .noise of stage 1 at its integration point, because ngspice has no periodic
-noise analysis. Every row of the specification is met. Three rows of the
-part as it ships are missed at one corner each and stand in the project's
-list of open items: a calibrated sample at ss_cold decides 5 mV in up to
-2.21 ns, the delay at ss_cold exceeds 2.2 ns at 0.7 V and no 5 mV decision
-resolves there at 1.3 V, and small inputs at the worst trim code draw
-120.32 uW at tt. A user of this release should therefore hold the input
-common mode between 0.8 V and 0.9 V and expect up to 2.21 ns from the clock
-edge to OUT for 5 mV on a calibrated part at ss_cold. The stretch row on the offset after calibration misses
-at some samples (section 6).
+noise analysis. Every row of the specification and of the project is met,
+and the margin goals of the project (delay at most 1.8 ns, delay_calibrated
+and delay_common_mode at most 2.0 ns, power at most 108 uW, trim range at
+least 28 mV) pass. Near the trip point OUT reaches the capture edge within
+2.5e-5 of the supply of a rail at every corner (row out_capture), so the
+user's flip-flop sees a full-swing level. The stretch row on the offset
+after calibration misses at one sample. The figures of sections 5 to 11
+and the curves come from the runs that those sections name, on the
+previous drawn core, and were not rerun on the redrawn core.
 
 5. Calibration, READY and power-down
 ====================================
@@ -615,17 +623,15 @@ unknown output.
 10. Layout
 ==========
 
-The core is drawn by layout/el_core.py (klayout.db) and measures 40.3 by
-38.1 um (el_core.area_um2 = 1532.3 um^2 in the CI run of commit 7bc421e).
-Its extracted wiring capacitance was 187.9 fF in the CI run of commit
-6aa3c12; the layout has not changed since. Stage 1
-with the mirrored trim banks and their decoders sits at the bottom, and
-stages 2 and 3 sit on the centre line above it with the clock gate on their
-right. The input pair is a common-centroid ABBA quad with dummies at both
-ends, stages 2 and 3 are mirror images about the centre line, and the D+
-and D- banks and their risers are mirror images. The core passes the
-KLayout deck and Magic's full rules with no error and matches its
-schematic in LVS.
+The core is drawn by layout/el_core.py (klayout.db) and measures 25.2 by
+32.1 um (el_core.area_um2 = 806.9 um^2), with 82.5 fF of extracted wiring
+(el_core.wiring_fF), both from `signoff run signoff/el_core.toml` of
+commit 871ebb4. Trim bits 0 to 3 are 1, 2, 4 and 8 devices of one
+0.42/0.32 unit, and the half unit is one device of half the length. The
+input pair is a common-centroid ABBA quad with dummies at both ends, stages
+2 and 3 are mirror images about the centre line, and the D+ and D- banks
+and their wires are mirror images. The core passes the KLayout deck and
+Magic's full rules with no error and matches its schematic in LVS.
 
 .. image:: el_core_layout.png
 

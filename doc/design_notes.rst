@@ -2195,3 +2195,84 @@ at ss_cold, 7.9 uW at ff_hot) and is not in the macro's power.
 The sigma of the untrimmed offset is 4.5 to 4.8 mV over the 20 samples of
 each corner, so the trim range of 26.5 mV at ss_cold holds 5.5 sigma. The
 design review's held-out draw gave 6.6 mV at ss_cold (R19).
+
+17. Margin on the redrawn core
+==============================
+
+The core was changed for margin on every row of the part as it ships. The
+following table gives the changes, each sized on copies of the decks that
+`signoff sim` wrote, with the extracted netlist of the previous drawing
+edited, and then drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+     - Reason
+   * - Clock gate
+     - CLKB_I pull-down 0.42/1.5 to 0.42/0.15
+     - Stage 2 has tail current before its reset devices let go
+   * - Stage 2
+     - Tail 1/0.2 to 2/0.2
+     - 5 mV decisions at 1.3 V of common mode at ss_cold
+   * - Stage 3
+     - NAND latch on inner nodes with low-threshold loop devices, output
+       inverters (2.23 to 2.25)
+     - OUT at a rail at the capture edge
+   * - Trim bank
+     - Sign inverter 0.42/0.5 to 1.5/0.15 and 4/0.35; unit 0.42/0.43 to
+       0.42/0.32, half unit 0.42/0.23 to 0.42/0.175
+     - trim_settle; power and an LSB near 2 mV on the lighter D nodes
+   * - Stage 1
+     - Pair 12 um to 8 um a side; tail 1/0.5 to 1.75/0.5
+     - Power and D+ and D- load; the 0.7 V delay at ss_cold
+   * - Layout
+     - Redrawn: 82.5 fF of wiring from 187.9 fF, area 806.9 um^2 from
+       1532 um^2, trim bits as unit devices
+     - Power and delay
+
+The following table gives the rows of the part as it ships and the margin
+goals in `signoff run signoff/ember_latch.toml -j 8` of commit 871ebb4
+(extracted core, schematic switches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or goal
+     - Limit, goal
+     - Worst
+   * - delay
+     - 2.2 ns, 1.8 ns
+     - 1.53 ns at ss_cold
+   * - delay_calibrated
+     - 2.2 ns, 2.0 ns
+     - 1.68 ns at ss_cold sample 9
+   * - delay_common_mode
+     - 2.2 ns, 2.0 ns
+     - 1.96 ns at ss_cold, 1.3 V (1.83 ns at 0.7 V)
+   * - power, worst code and input
+     - 120 uW, 108 uW
+     - 98.7 uW at tt
+   * - trim_range
+     - 25 mV, 28 mV
+     - 33.0 mV at ss_cold
+   * - out_capture
+     - 0.1
+     - 2.5e-5 at ss_cold
+   * - trim_settle
+     - 1 ns
+     - 0.65 ns at ss_cold
+   * - trim_monotonic
+     - 0
+     - 0
+   * - sleep_current
+     - 100 nA
+     - 48.0 nA at ff_hot
+
+Sections 7, 9, 12, 15 and 16 keep their figures of the previous core with
+the runs that made them. The crossings, the drift sweep, the common-mode
+sweep and the run of the stage 2 handover were not repeated on the redrawn
+core. With the larger trim range the planted trim_bit3_weight fault left
+trim_range at 27.7 mV at ss_cold, over its limit, so the fault is now
+aimed at trim_monotonic, which its step back at the major carry fails.

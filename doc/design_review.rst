@@ -322,11 +322,13 @@ section 16).
        draw).
      - High (the delay row holds only from 0.8 to 0.9 V at ss_cold)
      - Open stage 2's tail from stage 1's own progress, not from a fixed
-       delay, and win back the delay margin. Not made yet.
+       delay, and win back the delay margin. Made: CLKB_I's pull-down is
+       0.42/0.15, so the tail opens with CLK_I, and the tail is 2/0.2.
      - delay_common_mode at 0.7 V and 1.3 V at every corner: 2.534 ns at
        0.7 V and no decision at 1.3 V at ss_cold; offset_untrimmed_sigma
        reported at every corner
-     - open, delay_common_mode in signoff/pending
+     - closed: delay_common_mode 1.96 ns at ss_cold, 1.3 V (signoff
+       run of commit 871ebb4)
    * - R20
      - The delay row runs nominal devices at code 0, while a calibrated part
        keeps a residual offset, so one of its 5 mV decisions has less
@@ -337,7 +339,8 @@ section 16).
        its kept code; margin on the nominal delay (with R19).
      - delay_calibrated over 20 samples at every corner: 1.995 to 2.210 ns
        at ss_cold, sample 18 over 2.2 ns
-     - open, delay_calibrated in signoff/pending
+     - closed: delay_calibrated at most 1.68 ns (ss_cold sample 9,
+       signoff run of commit 871ebb4)
    * - R21
      - The power bench alternates 5 mV either side of the trip point, while
        1 mV inputs resolve later and draw more, and the CLK pin's charge is
@@ -348,7 +351,8 @@ section 16).
        stage 2's timing and lighter wiring, not made yet.
      - power_small_input at tt: 120.32 uW at code +15; clk_cap: 9.79 fF at
        tt (6.3 uW from the clock driver at 200 MHz)
-     - open, power_small_input in signoff/pending
+     - closed: power 98.7 uW at tt, worst code and input (signoff run of
+       commit 871ebb4)
    * - R22
      - Each trim bit is drawn as one device whose width is its weight, so
        the binary ratio rests on the width scaling of a narrow MOS
@@ -359,7 +363,8 @@ section 16).
        bit are for the next layout pass.
      - trim_monotonic at every corner: 0 backward steps, smallest step
        1.36 mV at ss_cold into -11; the planted trim_bit3_weight gives 2
-     - row met; drawing by unit devices open
+     - closed: bits drawn as 1, 2, 4 and 8 unit devices; trim_monotonic
+       0 at every corner (signoff run of commit 871ebb4)
    * - R23
      - The trip search counts an unresolved trial as negative, so
        offset_trimmed reported the upper edge of the unresolved band only.
@@ -390,8 +395,48 @@ section 16).
      - Minor (one corrupted vote of three is outvoted; offset_trimmed holds)
      - None yet. A stronger sign inverter is for the next circuit change.
        The trip searches put a clearing decision before every trial.
-     - offset_trimmed at every corner; the trip searches of every bench
-     - open
+     - offset_trimmed at every corner; the trip searches of every bench;
+       trim_settle
+     - closed: sign inverter 1.5/0.15 and 4/0.35; trim_settle 0.65 ns at
+       ss_cold (signoff run of commit 871ebb4)
+   * - R26
+     - OUT moves during the low phase near the trip point at ss_cold:
+       stage 3 is set partly when CLK falls and then crawls, so OUT sat at
+       0.48 VDD 50 ps before the capture edge.
+     - Moderate
+     - Stage 3 regenerates on light inner nodes with low-threshold loop
+       devices (design notes, 2.23 to 2.25).
+     - out_capture at every corner: 0.498 on the previous core, 2.5e-5 at
+       ss_cold on the redrawn core
+     - closed (signoff run of commit 871ebb4)
+   * - R27
+     - A stage 2 tail opened from D+ and D- through a gate would open too
+       late at ss_cold and keep R19.
+     - High for the planned change
+     - Not built: the fast clocked edge was used instead.
+     - delay_common_mode at 0.7 and 1.3 V. The run of the D level at half
+       tail current was made on an edited copy of the previous extracted
+       netlist only (the tail reached half its current with D+ and D-
+       still at or above the supply at every corner and at 0.7, 0.9 and
+       1.3 V, and LP or LN passed 0.1 V with D at 0.91 to 1.64 V) and not
+       on the redrawn core.
+     - closed by delay_common_mode; handover run on the redrawn core not
+       made
+   * - R28
+     - The trim load was estimated to slow a trimmed part by 0.12 to
+       0.22 ns at ss_cold.
+     - Does not hold
+     - None.
+     - The reviewers' run: 2.111 to 2.125 ns at codes 0, +-8 and +-15.
+     - checked, does not hold
+   * - R29
+     - A half unit built from count would need a unit of half today's area
+       and add overlap capacitance to D+ and D-.
+     - Moderate for the redraw
+     - Bits 0 to 3 are unit devices; the half unit stays one device of
+       half the length.
+     - trim_range 33.0 mV at ss_cold, trim_monotonic 0 at every corner
+     - closed (signoff run of commit 871ebb4)
 
 7. Status
 =========

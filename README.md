@@ -58,78 +58,70 @@ datasheet (section 5.4).
 The datasheet (doc/datasheet.rst) gives the macro's characteristics, its
 timing, the recalibration rule, the input range and the layout. The
 following table repeats its table of every row. The figures come from
-`signoff run signoff/ember_latch.toml` and `signoff run signoff/el_core.toml`
-in the CI run of commit b07c4c4 (.ci/run on a clean clone, 8 cores, 13.8
-minutes of wall time and 85 core-minutes of CPU time). "Extracted" means
-the drawn core's extracted netlist (capacitance only) with the schematic
-input switches, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C) and ff_hot (ff, 1.98 V, 85 C); the offsets come from 20 fixed-seed
-mismatch samples at each corner. el_core gave SIGNOFF PASS and ember_latch
-SIGNOFF OPEN, with only the three rows of the part as it ships that
-signoff/pending lists open, and the three planted faults (trim_bit3_weight
-and stage1_tail_width in the circuit, vote_from_last_decision in the
-controller) and the layout fault half_unit_steering were caught.
+`signoff run signoff/ember_latch.toml -j 8` of commit 871ebb4 (8 cores)
+and `signoff run signoff/el_core.toml` of the same commit (SIGNOFF PASS);
+core_delay comes from `signoff sim` of its bench at ss_cold. "Extracted"
+means the drawn core's extracted netlist (capacitance only) with the
+schematic input switches, at the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C); the offsets come from 20
+fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Wrong decisions after calibration (function, function_tt) | 0 | 0 | every corner | extracted, controller co-simulated |
 | Clocks from enable to READY (ready) | at most 32 | 22 | every corner | extracted, controller co-simulated |
 | Wrong 5 mV decisions at the second edge after power-down (wake) | 0 | 0 | every corner | extracted, controller co-simulated |
-| Offset after calibration, worse edge of the band (offset_trimmed) | within +-4 mV | -2.21 to +2.59 mV | ss_cold sample 12 | extracted, 60 samples |
-| Offset after calibration, stretch (offset_trimmed_2mv) | within +-2 mV | 10 of 60 samples outside, worst 2.59 mV | ss_cold (8), ff_hot (2) | extracted, 60 samples |
-| Offset before calibration, reported (offset_untrimmed) | none | -10.3 to +9.6 mV | 60 samples | extracted |
-| Trim range, smaller sign (trim_range) | at least 25 mV | 26.5 mV | ss_cold (34.3 mV tt, 39.8 mV ff_hot) | extracted |
-| Trim step, mean, reported (trim_lsb) | none | 1.77 to 2.66 mV | ss_cold to ff_hot | extracted |
-| Delay, CLK to OUT at 5 mV (delay) | at most 2.2 ns | 2.10 ns | ss_cold (1.38 ns tt, 1.15 ns ff_hot) | extracted |
-| Delay of the drawn core alone (core_delay, el_core) | at most 2.2 ns | 2.10 ns | ss_cold | extracted |
-| Active power at 200 MHz, worst trim code (power) | at most 120 uW | 119.0 uW | tt | extracted |
-| Power-down current (sleep_current) | at most 100 nA | 4.8 nA | ff_hot | extracted |
-| Input-referred noise, stretch (noise) | below 600 uV | 341 uV | ff_hot | schematic stage 1, .noise estimate |
-| Model delay at 5 mV against the transistors (model) | within 20% | 7.4% | ss_cold (4.2% tt, 3.7% ff_hot) | model against extracted |
-| Failed checks of the controller bench (logic_bench) | 0 | 0 (16 listed misses) | 197 cases | model and RTL, Icarus |
+| Offset after calibration, edge of the unresolved band farther from zero (offset_trimmed) | within +-4 mV | -2.43 to +1.85 mV | ss_cold sample 7 | extracted, 60 samples |
+| Offset after calibration, stretch (offset_trimmed_2mv) | within +-2 mV | 1 of 60 samples outside, worst -2.43 mV | ss_cold sample 7 | extracted, 60 samples |
+| Offset before calibration, reported (offset_untrimmed) | none | -15.5 to +14.8 mV | 60 samples | extracted |
+| Trim range, smaller sign (trim_range) | at least 25 mV | 33.0 mV | ss_cold (53.1 mV at most, ff_hot) | extracted |
+| Trim step, mean, reported (trim_lsb) | none | 2.20 to 3.54 mV | ss_cold to ff_hot | extracted |
+| Delay, CLK to OUT at 5 mV (delay) | at most 2.2 ns | 1.53 ns | ss_cold (0.80 ns at ff_hot) | extracted |
+| Delay of the drawn core alone (core_delay, el_core) | at most 2.2 ns | 1.55 ns | ss_cold | extracted, signoff sim |
+| Active power at 200 MHz, worst trim code and input (power) | at most 120 uW | 98.7 uW | tt | extracted |
+| Power-down current (sleep_current) | at most 100 nA | 48.0 nA | ff_hot | extracted |
+| Input-referred noise, stretch (noise) | below 600 uV | 339 uV | ff_hot | schematic stage 1, .noise estimate |
+| Model delay at 5 mV against the transistors (model) | within 20% | 9.9% | ff_hot (2.5% ss_cold) | model against extracted |
+| Failed checks of the controller bench (logic_bench) | 0 | 0 (5 listed misses) | 197 cases | model and RTL, Icarus |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | 90 checks | RTL, Icarus |
 | Routing and DRC violations of the controller (flow_violations) | 0 | 0 | routed | OpenROAD flow |
 | Worst setup slack, 5% derate (flow_setup_slack) | at least 0 | 0.244 ns | slow corner, comp to trim[3] | OpenROAD flow |
-| Worst hold slack, 5% derate (flow_hold_slack) | at least 0 | 0.103 ns | fast corner, reset removal at trim[1] | OpenROAD flow |
+| Worst hold slack, 5% derate (flow_hold_slack) | at least 0 | 0.103 ns | fast corner, removal of the synchronised reset at trim[1] | OpenROAD flow |
 | Wrong decisions at 55% duty, project row (function_duty55) | 0 | 0 | every corner | extracted, controller co-simulated |
 | Input switch on-resistance at 0.9 V, project row (switch_ron) | at most 5 kohm | 1.03 kohm | ss_cold | schematic switches |
-| +-5 mV decisions of each calibrated sample, project row (delay_calibrated) | at most 2.2 ns | 2.21 ns, missed | ss_cold sample 18 (1.42 ns tt, 1.18 ns ff_hot) | extracted, 60 samples |
-| Delay at 0.7 V and 1.3 V common mode, project row (delay_common_mode) | at most 2.2 ns | no decision at 1.3 V, 2.53 ns at 0.7 V, missed | ss_cold (1.81 ns tt, 1.55 ns ff_hot) | extracted |
-| Power at 1 mV either side of the trip point, worst code, project row (power_small_input) | at most 120 uW | 120.32 uW, missed | tt, code +15 | extracted |
-| Trim steps that do not move the trip point up, project row (trim_monotonic) | 0 | 0 (smallest step 1.36 mV) | every corner | extracted |
-| Sigma of the offset before calibration, reported (offset_untrimmed_sigma) | none | 4.78 mV | ss_cold (4.48 mV tt, 4.45 mV ff_hot) | extracted, 20 samples a corner |
-| CLK pin capacitance, reported (clk_cap) | none | 10.06 fF | ff_hot (9.79 fF tt) | extracted |
-| Input pin capacitance at 10 MHz, reported (input_cap) | none | 160.4 fF | ff_hot, evaluation | extracted |
-| Kick on one input pin through 1 kohm, reported (kick) | none | 68.4 mV | ff_hot | extracted |
-| Kick across the pins, reported (kick_diff) | none | 2.3 mV | ff_hot | extracted |
-| Trip shift with INN through 10 ohm, reported (unequal_sources_shift) | none | 13.8 mV | ff_hot (12.0 mV tt, 9.5 mV ss_cold) | extracted |
+| +5 mV and -5 mV decisions of each calibrated sample at its kept code, project row (delay_calibrated) | at most 2.2 ns | 1.68 ns | ss_cold sample 9 (0.80 ns least) | extracted, 60 samples |
+| Delay at 5 mV, 0.7 V and 1.3 V common mode, project row (delay_common_mode) | at most 2.2 ns | 1.96 ns | ss_cold, 1.3 V (0.70 ns least) | extracted |
+| Active power at 200 MHz, worst trim code, 1 mV either side of the trip point, project row (power_small_input) | at most 120 uW | 98.7 uW | tt | extracted |
+| Trim steps that do not move the trip point up, project row (trim_monotonic) | 0 | 0 | every corner | extracted |
+| OUT's distance from its nearer rail 50 ps before the capture edge near the trip point, over the supply, project row (out_capture) | at most 0.1 | 2.5e-5 | ss_cold | extracted |
+| Shortest lead of a TRIM_S or TRIM_M3 change ahead of a clock edge whose decision follows it, project row (trim_settle) | at most 1 ns | 0.65 ns | ss_cold (0.32 ns least) | extracted |
+| Sigma of the offset before calibration, reported (offset_untrimmed_sigma) | none | 4.67 to 6.68 mV | over the corners | extracted, 20 samples a corner |
+| CLK pin capacitance from the clock driver's charge, reported (clk_cap) | none | 7.33 to 8.02 fF | over the corners | extracted |
+| Input pin capacitance at 10 MHz, reported (input_cap) | none | 120.9 to 140.9 fF | over the corners | extracted |
+| Kick on one input pin through 1 kohm, reported (kick) | none | 28.0 to 59.1 mV | over the corners | extracted |
+| Kick across the pins, reported (kick_diff) | none | 0.91 to 1.25 mV | over the corners | extracted |
+| Trip shift with INN through 10 ohm, reported (unequal_sources_shift) | none | 9.5 to 16.8 mV | over the corners | extracted |
 
-The power and delay rows hold with little margin (0.8% and 4.5%), and the
-trim range at ss_cold by 1.5 mV. The rows of the part as it ships show what
-that margin leaves: a calibrated sample at ss_cold needs up to 2.21 ns for
-a 5 mV decision, the delay row is lost at ss_cold at 0.7 V and 1.3 V of
-common mode, and 1 mV inputs at the worst trim code draw 120.32 uW at tt.
-These three project rows stand in signoff/pending until stage 2's timing
-is changed. The stretch row on the offset after
-calibration misses at 8 of 60 samples. The input pins' capacitance, their
-kick and the shift of the trip point with unequal source impedances are
-reported without a limit; their reduction needs a change of stage 1, which
-is not made. The controller bench lists 16 sweep cases as known misses of
-its residual bound, where the uncompressed half unit exceeds half the
-local step (design review, finding R18); each stays within 3.5 mV.
+Every row is met, and so are the margin goals: delay at most 1.8 ns,
+delay_calibrated and delay_common_mode at most 2.0 ns, power at its worst
+code and input at most 108 uW, and trim range at least 28 mV. The delay at
+1.3 V of common mode at ss_cold (1.96 ns) is the goal with the least
+margin. The stretch row on the offset after calibration misses at one
+sample of 60. The input pins' capacitance, their kick and the trip shift
+with unequal source impedances are reported without a limit. The
+controller bench lists 5 cases as known misses of its residual bound,
+where the half unit exceeds half the local step of the ff set.
 
-Two sweeps too long for CI were run once and are recorded in the datasheet
-and the design notes: the drift of the kept code with temperature and
-supply (`make drift`), from which the datasheet requires a recalibration
-after 0.1 V or 30 C of change, and the input common-mode range (`make
-common-mode`), over which the delay row holds at every corner from 0.8 V to
-0.9 V.
+The sweeps too long for CI (`make drift`, `make common-mode`, `make
+crossings`) were run on the previous drawn core and have not been rerun on
+the redrawn one; the datasheet gives their earlier figures with their runs.
 
 The picture below shows the drawn core (doc/el_core_layout.png, made by
 `make plot` with layout/plot_layout.py from the GDS). The datasheet's
 curves (doc/delay_overdrive.png, doc/offset_samples.png, doc/trim_law.png)
 are made by `make plots` with doc/plot_datasheet.py from the printed
-figures of the same CI run.
+figures of an earlier CI run on the previous core, which the datasheet
+names, and were not redrawn.
 
 ![Drawn core](doc/el_core_layout.png)
 
@@ -137,9 +129,8 @@ The design notes (doc/design_notes.rst) record every design failure with
 its cause and fix, the corner crossings, the model, the controller bench,
 the flow, the sweeps and the CPU time; the review of the plan and of the
 first cut is in doc/design_review.rst. signoff/pending, which CI prints,
-holds no binding row; it lists the three missed project rows of the part as
-it ships and the missed stretch row on the offset after calibration, each
-with its best figure.
+holds no binding row; it lists the missed stretch row on the offset after
+calibration with its best figure.
 
 ## 4. Set-up
 
