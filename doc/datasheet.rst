@@ -375,11 +375,10 @@ in section 4.
 -----------------
 
 The kept code does not follow temperature and supply. The drift sweep
-(extracted core, 20 samples each at ss_cold and ff_hot, run once: ss_cold
-by `make drift`, ff_hot by `signoff sim sweeps/ember_latch_drift.toml drift
---corner ff_hot --samples 20`) calibrated at one end of the ranges and measured the trip point at the
-other with the kept code. The following table gives the largest residual
-over the samples.
+(`make drift` on commit 871ebb4, extracted core, 20 samples each at ss_cold
+and ff_hot, run once) calibrated at one end of the ranges and measured the
+trip point at the other with the kept code. The following table gives the
+largest residual over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -388,24 +387,26 @@ over the samples.
      - ss_cold (calibrated at -40 C, 1.62 V)
      - ff_hot (calibrated at 85 C, 1.98 V)
    * - None
-     - 2.61 mV
-     - 2.31 mV
+     - 2.20 mV
+     - 1.90 mV
    * - Temperature over the whole range
-     - 3.64 mV
-     - 3.02 mV
+     - 2.86 mV
+     - 2.37 mV
    * - Supply, 0.36 V
-     - 5.48 mV (5 of 20 samples past 4 mV)
-     - 2.67 mV
+     - 8.10 mV (8 of 20 samples past 4 mV)
+     - 6.01 mV (3 of 20 samples past 4 mV)
    * - Both
-     - 6.98 mV (5 of 20 samples past 4 mV)
-     - 4.72 mV (1 of 20 samples past 4 mV)
+     - 10.30 mV (10 of 20 samples past 4 mV)
+     - 7.94 mV (4 of 20 samples past 4 mV)
 
-The supply moves the trip point by up to about 11 mV/V and the temperature
-by up to about 40 uV/C. The code must therefore be renewed (recal, then en)
-after the supply has changed by 0.1 V or the temperature by 30 C since
-calibration, the changes at which the worst calibrated residual of 2.6 mV
-reaches 4 mV at those rates. The sweep's figures and the derivation are in
-the design notes, section 15.
+The supply moves the trip point by up to about 23 mV/V, more at larger
+codes, and the temperature by up to about 36 uV/C. The code must therefore
+be renewed (recal, then en) after the supply has changed by 0.03 V or the
+temperature by 20 C since calibration: with both changes at once, the
+worst calibrated residual of 2.43 mV then stays under 4 mV at those rates.
+The sweep's figures and the derivation are in the design notes, section
+15.1; intermediate supplies were not run, and the shift is taken as linear
+between the measured points.
 
 5.4 Reset and enable timing
 ---------------------------
@@ -568,19 +569,20 @@ calibrated out by the user's system.
 8.3 Input common-mode range
 ---------------------------
 
-The specification fixes 0.9 V. The common-mode sweep (`make common-mode`,
-extracted core, nominal devices, code 0) ran the delay bench (+5 mV and -5
-mV decisions) and the offset bench at common modes from 0.55 V to 1.7 V.
-The delay row holds at every corner from 0.8 V to 0.9 V, and 5 mV
-decisions at code 0 are right at every corner from 0.7 V to 1.1 V. At tt
-and ff_hot both hold from 0.65 V to 1.7 V. At ss_cold the delay is 2.53 ns
-at 0.7 V and 2.30 ns at 1.0 V, and above 1.1 V the untrimmed offset rises
-past 5 mV (7.2 mV at 1.2 V). Only the points named were run. The design
-notes (section 12) give every figure. The project row delay_common_mode
-runs the delay bench at 0.7 V and 1.3 V in every CI run; in the CI run of
-commit b07c4c4 it gave 1.81 and 1.30 ns at tt, 1.55 and 0.97 ns at
-ff_hot, and at ss_cold 2.53 ns at 0.7 V and no decision at 1.3 V, where
-stage 2 has not resolved when CLK falls.
+The specification fixes 0.9 V. The common-mode sweep (`make common-mode`
+on commit 871ebb4, extracted core, nominal devices, code 0, run once) ran
+the delay bench (+5 mV and -5 mV decisions) and the offset bench at common
+modes from 0.55 V to 1.7 V. The delay row holds at every corner from 0.7 V
+to 1.7 V, with at most 2.13 ns (ss_cold, 1.7 V), and 5 mV decisions at code
+0 are right at every corner from 0.65 V to 1.7 V. At 0.65 V ss_cold decides
+in 2.23 ns, and below it the pair runs out of overdrive at ss_cold (offset
+31.5 mV at 0.6 V). At tt the delay is 1.25 ns at 0.7 V and 0.91 ns at 1.3
+V, at ff_hot 1.04 and 0.70 ns. The untrimmed offset of nominal devices
+falls by about 2 mV from 0.65 V to 1.7 V, which a calibration at the
+common mode of use removes. Only the points named were run, and the
+calibrating benches were run at 0.9 V only. The design notes (section 12)
+give every figure. The project row delay_common_mode runs the delay bench
+at 0.7 V and 1.3 V in every CI run; section 4 gives its figures.
 
 9. Controller implementation
 ============================

@@ -370,6 +370,21 @@ At 0.6/0.5 the low-threshold PMOS leaks 44 nA a latch in a stand-alone
 deck at ff_hot, and the macro's power-down current is 48.8 nA in the
 edited deck, while the latch keeps a time constant of 108 ps at ss_cold.
 
+2.26 The redraw doubled the supply shift of the trimmed trip point
+---------------------------------------------------------------------
+
+The drift sweep on the redrawn core (section 15.1) gave up to 23 mV/V of
+trip-point shift with the supply at ss_cold, against 11 mV/V on the
+previous core, so the recalibration rule fell from 0.1 V or 30 C to 0.03 V
+or 20 C. The shift follows the held code at about 1.4 to 1.9 mV per code
+over 0.36 V: the trim step grows with the supply, most likely because the
+MOS capacitors hold their channel only while D+ or D- lies above their
+threshold (not isolated by a run). No fix
+was made; a trim whose weight is set while D lies well above the
+threshold of every unit (a unit of lower threshold or a bank referred to a
+lower rail) is for the next change of the trim bank, and the rule stands
+until then.
+
 3. Open points of the first cut
 ===============================
 
@@ -558,14 +573,113 @@ third more CPU time.
 7. Corner crossings
 ===================
 
-Each block's shortest bench was run once at the crossings of the
-specification's ranges, with `make crossings JOBS=3`, which runs `signoff run
-crossings/ember_latch_crossings.toml --only spec -j 3` on the schematic. The
+Each block's shortest bench runs at the crossings of the specification's
+ranges with `make crossings`, which runs `signoff run
+crossings/ember_latch_crossings.toml --only spec` with the core simulated
+from its extracted layout and the input switches from their schematic. The
 configuration is outside signoff/, so CI does not run it, and it includes no
 locked file, so only its rows run (verdict SIGNOFF PARTIAL, every row met).
 Its rows copy the specification's limits. Corners without res and cap use
-the nominal passives. The run took 461 s of wall time and 1326 s of CPU time
-on 3 cores. The following table gives every figure.
+the nominal passives.
+
+7.1 Redrawn core
+----------------
+
+`make crossings JOBS=4` on the redrawn core of commit 871ebb4 took 175 s of
+wall time and 666 s of CPU time on 4 cores. The following table gives every
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - switch
+     - noise
+     - delay
+     - trim_range
+     - sleep
+     - function
+   * - ss_hot_low
+     - ss, 1.62 V, 85 C
+     - 0.69 kohm
+     - 395 uV
+     - 1.39 ns
+     - 39.8 mV
+     - 1.42 nA
+     - 0
+   * - ff_cold_high
+     - ff, 1.98 V, -40 C
+     - 0.35 kohm
+     - 209 uV
+     - 0.73 ns
+     - 47.7 mV
+     - 0.83 nA
+     - 0
+   * - ff_hot_low
+     - ff, 1.62 V, 85 C
+     - 0.44 kohm
+     - 359 uV
+     - 1.01 ns
+     - 45.3 mV
+     - 40.9 nA
+     - 0
+   * - sf_cold_low
+     - sf, 1.62 V, -40 C
+     - 1.32 kohm
+     - 223 uV
+     - 1.39 ns
+     - 37.2 mV
+     - 0.66 nA
+     - 0
+   * - fs_cold_low
+     - fs, 1.62 V, -40 C
+     - 0.43 kohm
+     - 244 uV
+     - 1.17 ns
+     - 34.6 mV
+     - 1.00 nA
+     - 0
+   * - ss_rc_low
+     - ss, 1.8 V, 27 C, res and cap low
+     - 0.75 kohm
+     - 314 uV
+     - 1.16 ns
+     - 41.7 mV
+     - 0.94 nA
+     - 0
+   * - ff_rc_high
+     - ff, 1.8 V, 27 C, res and cap high
+     - 0.40 kohm
+     - 284 uV
+     - 0.86 ns
+     - 47.9 mV
+     - 4.04 nA
+     - 0
+   * - Limit
+     -
+     - 5 kohm
+     - 600 uV (stretch)
+     - 2.2 ns
+     - 25 mV
+     - 100 nA
+     - 0
+
+Every block meets its row at every crossing, so no case was added to the
+sign-off configuration. The function bench judged 16 decisions at each
+crossing, with READY at 22 clocks and code 0. The slowest crossings, ss_hot_low and sf_cold_low
+at 1.39 ns, stay under ss_cold's 1.53 ns, and the smallest trim range
+(34.6 mV at fs_cold_low) lies above ss_cold's 33.0 mV. The power-down
+current at ff_hot_low (40.9 nA) is close to ff_hot's 48.0 nA: at 85 C the
+leakage of the low-threshold PMOS of stage 3 (section 2.25) sets it, and
+the lower supply takes off only 15%.
+
+7.2 First cut, schematic core
+-----------------------------
+
+The run on the schematic of the first cut, before the core was drawn, was
+`make crossings JOBS=3`, 461 s of wall time and 1326 s of CPU time on 3
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -643,12 +757,8 @@ on 3 cores. The following table gives every figure.
      - 100 nA
      - 0
 
-These figures were made before the core was drawn, when the configuration
-simulated the schematic core. It now simulates the drawn core, like
-signoff/ember_latch.toml, and has not been run since, so the crossings of
-the extracted core are not recorded. Every block meets its row at every
-crossing, so no case was added to the sign-off configuration. The function bench judged 16 decisions at each
-crossing, with READY at 22 clocks and code 0. The switch resistance at
+The function bench judged 16 decisions at each crossing, with READY at 22
+clocks and code 0. The switch resistance at
 sf_cold_low (1.32 kohm) is above that of ss_cold (1.03 kohm), and the trim
 range at fs_cold_low (32.6 mV) is close to that of ss_cold (31.2 mV), so
 both crossings are the places to watch when the switches or the trim unit
@@ -1403,7 +1513,102 @@ two or three edges, which the datasheet states.
 ===========================
 
 The specification fixes the input common mode at 0.9 V. The range around it
-was measured once with `make common-mode JOBS=2`, which runs `signoff run
+is measured with `make common-mode`, which runs `signoff run
+sweeps/ember_latch_common_mode.toml --only spec` (extracted core, schematic
+switches, nominal devices, code 0). It runs the delay bench, which decides
++5 mV and -5 mV, and the offset_raw bench at each common mode. A delay that
+is not measured means that one of the two 5 mV decisions was wrong or did
+not resolve. The configuration lies outside signoff/, so CI does not run
+it; its verdict is SIGNOFF FAIL whenever a run gives no delay.
+
+12.1 Redrawn core
+-----------------
+
+`make common-mode JOBS=4` on the redrawn core of commit 871ebb4 took 194 s
+of wall time and 739 s of CPU time on 4 cores; its verdict was SIGNOFF FAIL,
+from the three runs that gave no delay (tt at 0.55 V, ss_cold at 0.55 and
+0.6 V). The following table gives the delay in ns, with "none" where no
+delay was measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode (V)
+     - 0.55
+     - 0.6
+     - 0.65
+     - 0.7
+     - 0.8
+     - 0.9
+     - 1.0
+     - 1.1
+     - 1.2
+     - 1.3
+     - 1.4 to 1.7
+   * - tt
+     - none
+     - 1.86
+     - 1.46
+     - 1.25
+     - 1.07
+     - 0.99
+     - 0.95
+     - 0.93
+     - 0.92
+     - 0.91
+     - 0.91
+   * - ss_cold
+     - none
+     - none
+     - 2.23
+     - 1.83
+     - 1.54
+     - 1.53
+     - 1.64
+     - 1.75
+     - 1.86
+     - 1.96
+     - 2.04 to 2.13
+   * - ff_hot
+     - 1.84
+     - 1.42
+     - 1.19
+     - 1.04
+     - 0.88
+     - 0.80
+     - 0.76
+     - 0.73
+     - 0.71
+     - 0.70
+     - 0.68 to 0.69
+
+The delay row therefore holds at every corner from 0.7 V to 1.7 V, the
+whole range that was run above 0.65 V, and 5 mV decisions at code 0 are
+right at every corner from 0.65 V to 1.7 V. At 0.65 V ss_cold decides in
+2.23 ns, over the 2.2 ns row. The wider stage 2 tail and its fast clocked
+edge (section 17) removed the failures above 1.1 V at ss_cold.
+
+The untrimmed offset of the nominal devices falls steadily with the common
+mode, from -1.0 to -3.1 mV between 0.6 V and 1.7 V at tt and ff_hot and
+from -0.7 to -2.9 mV between 0.65 V and 1.7 V at ss_cold (-1.59 mV at tt
+and 0.9 V). The previous drawn core had stayed within 0.35 mV. The
+schematic of today's core gives +0.03 to +0.95 mV over the same range
+(+0.34 mV at 0.9 V; `signoff sim sweeps/ember_latch_common_mode.toml
+offset_raw --corner tt --schematic -j 4`), so about 1.9 mV of the extracted
+core's nominal offset comes from the redraw. Which of its nets carries the
+imbalance was not traced. The trim removes it with the rest, and it takes
+about 6% of the range of one sign at ss_cold (33.0 mV); it is an open point
+for the next layout pass. Below the range the pair loses its overdrive at ss_cold:
+31.5 mV at 0.6 V, and no trip point within 80 mV at 0.55 V, where the
+search stops at its end (80.0 mV). At tt and 0.55 V the offset is 8.7 mV.
+The benches that calibrate were not run away from 0.9 V, and the range
+between the points was not swept more finely.
+
+12.2 Previous core
+------------------
+
+The range of the previous drawn core (before section 17) was measured once
+with `make common-mode JOBS=2`, which runs `signoff run
 sweeps/ember_latch_common_mode.toml --only spec -j 2` (extracted core,
 schematic switches, nominal devices, code 0, 776 s of wall time on 2 cores).
 It runs the delay bench, which decides +5 mV and -5 mV, and the offset_raw
@@ -1965,6 +2170,78 @@ because their kit cells stand in the same order; the bench stops with an
 error when the trip point at the corner differs from the calibrate deck's
 by more than 0.25 mV, and in every sample it agreed within 0.02 mV.
 
+15.1 Redrawn core
+-----------------
+
+`make drift JOBS=4` on the redrawn core of commit 871ebb4 ran both corners,
+20 samples each (19.5 min of wall time, 4612 s of CPU time on 4 cores;
+verdict SIGNOFF FAIL by design, as above). In every sample the held code's
+trip point at the corner matched the calibrate deck's within the bench's
+0.25 mV. The following table gives the shift from the calibrated trip point
+and the largest residual after each change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change after calibration
+     - ss_cold: shift
+     - ss_cold: largest residual
+     - ff_hot: shift
+     - ff_hot: largest residual
+   * - None
+     -
+     - 2.20 mV
+     -
+     - 1.90 mV
+   * - Temperature, half way (to 22.5 C)
+     - -2.27 to +1.74 mV
+     - 2.02 mV
+     - -0.43 to +0.31 mV
+     - 2.12 mV
+   * - Temperature, whole range
+     - -3.75 to +3.16 mV
+     - 2.86 mV
+     - -0.88 to +0.72 mV
+     - 2.37 mV
+   * - Supply, 0.36 V
+     - -7.64 to +8.28 mV
+     - 8.10 mV (8 of 20 past 4 mV)
+     - -4.57 to +4.49 mV
+     - 6.01 mV (3 of 20 past 4 mV)
+   * - Both
+     - -9.59 to +10.62 mV
+     - 10.30 mV (10 of 20 past 4 mV)
+     - -6.74 to +5.59 mV
+     - 7.94 mV (4 of 20 past 4 mV)
+
+The temperature moves the trip point as before (at most 36 uV/C at
+ss_cold), but the supply now moves it by up to 23 mV/V at ss_cold and
+12.7 mV/V at ff_hot, twice the previous core's rates. The supply shift
+follows the held code: a straight line through the 20 samples gives
++1.37 mV per code for the step from 1.62 V to 1.98 V at ss_cold
+(correlation 0.93) and -1.87 mV per code for the step from 1.98 V to
+1.62 V at ff_hot (correlation -0.86), with about 1.1 to 1.4 mV of scatter
+about the line. The trim step therefore grows with the supply. The likely
+mechanism, not isolated by a run, is that the MOS capacitors of the trim
+bank hold their inverted channel only while D+ or D- lies above their
+threshold, and a higher supply keeps them there for a larger part of the
+discharge. How much of the doubling comes from the redraw's trim unit and
+lighter D nodes and how much from the smaller pair's larger codes (up to
++-6 at ss_cold) was not separated; the previous core's shift was not
+fitted per code.
+
+With the worst calibrated residual of 2.43 mV (offset_trimmed at ss_cold in
+the signoff run of commit 871ebb4), 1.57 mV remain to the 4 mV limit. At
+23 mV/V and 36 uV/C, a supply change of 0.03 V and a temperature change of
+20 C together use 1.41 mV of it, so the datasheet's recalibration rule is
+now a change of 0.03 V or 20 C since calibration, with the shift taken as
+linear between the measured points (intermediate supplies were not run). A
+trim whose step does not follow the supply is an open point of the design
+(section 2.26).
+
+15.2 Previous core
+------------------
+
 The ss_cold samples come from `make drift JOBS=3`, run before the row named
 its corners, so it ran ss_cold alone. The ff_hot samples come from `signoff
 sim sweeps/ember_latch_drift.toml drift --corner ff_hot --samples 20 -j 6`.
@@ -2018,8 +2295,9 @@ about 11 mV/V at ss_cold, while the temperature moves it by at most about
 the largest calibrated residual of 2.6 mV, 1.4 mV remain to the 4 mV limit,
 which a supply change of about 0.12 V or a temperature change of about 35 C
 uses up at these rates. The recalibration rule of the datasheet (a change of
-0.1 V or 30 C since calibration) follows from that, with the shift taken as
-linear between the measured points; intermediate supplies were not run.
+0.1 V or 30 C since calibration) followed from that, with the shift taken
+as linear between the measured points; intermediate supplies were not run.
+The rule of the redrawn core is given in 15.1.
 
 Since the calibrate deck reports the edge of the unresolved band farther
 from zero (section 16), the drift bench compares the held code's trip point
@@ -2270,9 +2548,76 @@ goals in `signoff run signoff/ember_latch.toml -j 8` of commit 871ebb4
      - 100 nA
      - 48.0 nA at ff_hot
 
-Sections 7, 9, 12, 15 and 16 keep their figures of the previous core with
-the runs that made them. The crossings, the drift sweep, the common-mode
-sweep and the run of the stage 2 handover were not repeated on the redrawn
-core. With the larger trim range the planted trim_bit3_weight fault left
+Sections 9 and 16 keep their figures of the previous core with the runs
+that made them. The crossings (7.1), the common-mode sweep (12.1), the
+drift sweep (15.1) and the run of the stage 2 handover (17.1) were made
+again on the redrawn core of commit 871ebb4, once each. With the larger trim range the planted trim_bit3_weight fault left
 trim_range at 27.7 mV at ss_cold, over its limit, so the fault is now
 aimed at trim_monotonic, which its step back at the major carry fails.
+
+17.1 Stage 2 tail against the reset hand-over
+---------------------------------------------
+
+Stage 2 needs tail current before its reset devices let LP and LN go. This
+was run once on the redrawn core, by hand, on copies of the delay decks that
+`signoff sim signoff/ember_latch.toml delay --corner C` wrote at tt, ss_cold
+and ff_hot (extracted core, schematic switches, code 0, +5 mV at the edge of
+17 ns and -5 mV at the edge of 22 ns). In each copy a 0 V meter was put in
+series with the two fingers of the stage 2 tail, and the run gave the mean
+of D+ and D- at two instants after the clock edge: when the tail current
+first reaches half its peak, and when LP or LN first passes 0.1 V. The
+meter and the script that read the waveforms are not part of the project.
+The following table gives the worse of the two edges at each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, common mode
+     - Peak tail current
+     - D at half tail current, time after the edge
+     - D when LP or LN passes 0.1 V, time after the edge
+   * - tt, 0.7 V
+     - 137.1 uA
+     - 1.884 V, 198 ps
+     - 1.254 V, 604 ps
+   * - tt, 0.9 V
+     - 136.3 uA
+     - 1.888 V, 198 ps
+     - 1.206 V, 384 ps
+   * - tt, 1.3 V
+     - 134.2 uA
+     - 1.859 V, 197 ps
+     - 1.132 V, 294 ps
+   * - ss_cold (1.62 V), 0.7 V
+     - 72.1 uA
+     - 1.680 V, 313 ps
+     - 1.051 V, 964 ps
+   * - ss_cold, 0.9 V
+     - 70.8 uA
+     - 1.625 V, 312 ps
+     - 0.986 V, 501 ps
+   * - ss_cold, 1.3 V
+     - 68.1 uA
+     - 1.490 V, 309 ps
+     - 0.877 V, 391 ps
+   * - ff_hot (1.98 V), 0.7 V
+     - 206.8 uA
+     - 2.069 V, 145 ps
+     - 1.616 V, 408 ps
+   * - ff_hot, 0.9 V
+     - 205.9 uA
+     - 2.083 V, 145 ps
+     - 1.571 V, 295 ps
+   * - ff_hot, 1.3 V
+     - 204.5 uA
+     - 2.090 V, 144 ps
+     - 1.493 V, 234 ps
+
+At every point the tail reaches half its current while D+ and D- are at or
+above the supply less 0.13 V (the clock edge lifts them over the supply at
+tt and ff_hot), and at least 0.59 V above the level at which LP or LN passes
+0.1 V. The tightest point is ss_cold at 1.3 V, where the half current comes
+82 ps before LP or LN passes 0.1 V; at 1.3 V stage 1 discharges D+ and D-
+fastest, and its tail is set by CLK_I, so the fast CLKB_I edge keeps ahead
+of it. The tail's time after the edge hardly moves with the common mode (at
+most 4 ps), since it follows the clock alone.

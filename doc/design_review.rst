@@ -152,8 +152,10 @@ Each held for the plan as it stood.
      - The controller has a recalibration input (recal) that clears the
        valid flag. The drift sweep calibrates at one end of the ranges and
        measures at the other with the kept code; the supply moves the trip
-       point most (up to 6.98 mV after both changes at ss_cold). The
-       datasheet requires a recal after 0.1 V or 30 C of change.
+       point most (up to 6.98 mV after both changes at ss_cold on the
+       previous core, 10.30 mV on the redrawn core). The datasheet
+       requires a recal after 0.03 V or 20 C of change (0.1 V or 30 C
+       before the redraw).
      - Drift sweep (`make drift`, outside CI, 20 samples at ss_cold and
        ff_hot, extracted core; design notes, section 15)
      - rule stated in the datasheet
@@ -414,14 +416,14 @@ section 16).
        late at ss_cold and keep R19.
      - High for the planned change
      - Not built: the fast clocked edge was used instead.
-     - delay_common_mode at 0.7 and 1.3 V. The run of the D level at half
-       tail current was made on an edited copy of the previous extracted
-       netlist only (the tail reached half its current with D+ and D-
-       still at or above the supply at every corner and at 0.7, 0.9 and
-       1.3 V, and LP or LN passed 0.1 V with D at 0.91 to 1.64 V) and not
-       on the redrawn core.
-     - closed by delay_common_mode; handover run on the redrawn core not
-       made
+     - delay_common_mode at 0.7 and 1.3 V; the run of the D level at half
+       tail current on copies of the redrawn core's delay decks (design
+       notes, 17.1): the tail reaches half its current with D at least
+       0.59 V above the level at which LP or LN passes 0.1 V, at tt,
+       ss_cold and ff_hot and at 0.7, 0.9 and 1.3 V
+     - closed: delay_common_mode at most 1.96 ns (signoff run of commit
+       871ebb4); half tail current at least 82 ps before LP or LN passes
+       0.1 V (ss_cold, 1.3 V)
    * - R28
      - The trim load was estimated to slow a trimmed part by 0.12 to
        0.22 ns at ss_cold.
@@ -451,12 +453,14 @@ with that part. The reductions of R15 and R16 are not in signoff/pending,
 because their rows have no limit; they wait for a change of stage 1, whose
 sizes stand as named values at the top of layout/el_core.py.
 
-The findings on the drawn core (section 6) are judged by the rows of the
-CI run of commit b07c4c4, whose figures the design notes give in section
-16. A status of open with a row in signoff/pending means that the row is
-built and run in every CI run and that today's core misses it; those rows
-wait for the change of stage 2's timing. R22's row is met, and its fix in
-the layout (unit devices) is open. R25 is open with no row of its own.
+The findings on the drawn core (section 6) were first judged by the rows
+of the CI run of commit b07c4c4, whose figures the design notes give in
+section 16; their closing figures come from `signoff run
+signoff/ember_latch.toml -j 8` of commit 871ebb4 on the redrawn core,
+which the design notes give in section 17. Every row of the part as it
+ships is met there, so none of these findings has a row in
+signoff/pending. R27 is closed by the run of section 17.1 of the design
+notes, made by hand on copies of the redrawn core's delay decks.
 
 The controller bench's rows (R2, R5 and R10 in part, and R18) were judged
 by `signoff sim signoff/ember_latch.toml logic` at commit 61668ec on the

@@ -113,8 +113,11 @@ controller bench lists 5 cases as known misses of its residual bound,
 where the half unit exceeds half the local step of the ff set.
 
 The sweeps too long for CI (`make drift`, `make common-mode`, `make
-crossings`) were run on the previous drawn core and have not been rerun on
-the redrawn one; the datasheet gives their earlier figures with their runs.
+crossings`) were run once on the redrawn core of commit 871ebb4. Every row
+holds at every crossing, and the delay row holds from 0.7 V to 1.7 V of
+common mode at every corner. The kept code follows the supply by up to
+23 mV/V, so the code must be renewed after a change of 0.03 V of supply or
+20 C since calibration (datasheet, section 5.3).
 
 The picture below shows the drawn core (doc/el_core_layout.png, made by
 `make plot` with layout/plot_layout.py from the GDS). The datasheet's
