@@ -771,8 +771,14 @@ The circuit fault trim_bit3_weight (tests/faults/trim_bit3_weight.patch)
 gives bit 3 of both trim banks four units, the weight of bit 2, in
 ip/el_trim.spice and in layout/el_core.py alike, so the drawn core still
 matches its schematic and the slip reaches the extracted netlist that the
-benches simulate. Code 15 then adds 11 units instead of 15. The row
-trim_range must fail. The first version of this fault moved the gates of
+benches simulate. Code 8 then adds 4 units against the 7 of code 7, so
+the trip point steps back at the major carry, and the row trim_monotonic
+must fail. Until the redraw of section 17 it was aimed at trim_range (code
+15 adds 11 units instead of 15); on the redrawn core that range stays at
+27.7 mV at ss_cold, over its 25 mV limit. `signoff run
+signoff/ember_latch.toml --only faults -j 8` on the redrawn core (commit
+44779e9 with the retargeted fault) caught all three faults (3106 s, most
+of it the clean copy's run of every row). The first version of this fault moved the gates of
 the D+ bit 2 units to D- in the schematic alone. On the schematic core it
 was caught at ss_cold and tt (17.2 and 22.7 mV upward against 25 mV, 26.8 mV
 at ff_hot), in `signoff run signoff/ember_latch.toml --only faults -j 3`.
@@ -2551,9 +2557,10 @@ goals in `signoff run signoff/ember_latch.toml -j 8` of commit 871ebb4
 Sections 9 and 16 keep their figures of the previous core with the runs
 that made them. The crossings (7.1), the common-mode sweep (12.1), the
 drift sweep (15.1) and the run of the stage 2 handover (17.1) were made
-again on the redrawn core of commit 871ebb4, once each. With the larger trim range the planted trim_bit3_weight fault left
-trim_range at 27.7 mV at ss_cold, over its limit, so the fault is now
-aimed at trim_monotonic, which its step back at the major carry fails.
+again on the redrawn core of commit 871ebb4, once each. With the larger
+trim range the planted trim_bit3_weight fault left trim_range at 27.7 mV
+at ss_cold, over its limit, so the fault is now aimed at trim_monotonic,
+which its step back at the major carry fails (section 8).
 
 17.1 Stage 2 tail against the reset hand-over
 ---------------------------------------------
