@@ -130,12 +130,13 @@ section 4 holds.
 
 The following table gives every row of the specification and of the
 project, with its limit, the worst figure over the corners and where it
-occurs. The figures come from `signoff run signoff/ember_latch.toml -j 8`
-of commit 871ebb4 (8 cores, before the trim_bit3_weight fault was aimed at
-trim_monotonic) and `signoff run signoff/el_core.toml` of the same commit,
-whose verdict was SIGNOFF PASS; core_delay comes from `signoff sim` of its
-bench at ss_cold. "Extracted" means the redrawn core's extracted netlist
-(capacitance only) with the schematic input switches. The rows after the
+occurs. The figures come from `signoff run signoff/ember_latch.toml` and
+`signoff run signoff/el_core.toml` in the CI run of commit 188e8f2 (.ci/run
+on a clean clone, 8 cores), whose verdicts were both SIGNOFF PASS; they
+equal those of the earlier `signoff run` of commit 871ebb4, which has the
+same circuit and layout. core_delay comes from the el_core run at every
+corner (0.81 to 1.55 ns). "Extracted" means the redrawn core's extracted
+netlist (capacitance only) with the schematic input switches. The rows after the
 specification's measure the part as it ships: calibrated samples, common
 modes away from 0.9 V, small inputs, every trim code, OUT at the capture
 edge and the trim code's settling.
@@ -196,8 +197,8 @@ edge and the trim code's settling.
    * - Delay of the drawn core alone (core_delay, el_core)
      - at most 2.2 ns
      - 1.55 ns
-     - ss_cold
-     - extracted, signoff sim
+     - ss_cold (0.81 ns at ff_hot)
+     - extracted
    * - Active power at 200 MHz, worst trim code and input (power)
      - at most 120 uW
      - 98.7 uW
@@ -478,7 +479,7 @@ units k on D+, less that of the units on D-. OUT follows after t_0 + tau
 ``ln(1 V / |v_od|)``, and a decision that has not resolved when CLK falls
 (v_od = 0 included) leaves OUT as it was. The following table gives the
 fitted parameters and the comparison with the extracted transistors at
-5 mV, from the model bench in the CI run of commit 7bc421e.
+5 mV, from the model bench in the CI run of commit 188e8f2 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -488,42 +489,47 @@ fitted parameters and the comparison with the extracted transistors at
      - ss_cold
      - ff_hot
    * - T0
-     - 0.822 ns
-     - 0.871 ns
-     - 0.756 ns
+     - 0.651 ns
+     - 0.744 ns
+     - 0.578 ns
    * - TAU
-     - 0.1045 ns
-     - 0.2311 ns
-     - 0.0755 ns
+     - 0.0669 ns
+     - 0.1477 ns
+     - 0.0450 ns
    * - OFFSET
-     - -0.199 mV
-     - +0.420 mV
-     - -0.049 mV
+     - -1.540 mV
+     - -1.351 mV
+     - -1.507 mV
    * - TRIM_STEP
-     - 2.874 mV
-     - 2.117 mV
-     - 3.467 mV
+     - 3.416 mV
+     - 2.347 mV
+     - 4.184 mV
    * - TRIM_COMPRESSION
-     - 0.0170
-     - 0.0131
-     - 0.0203
+     - 0.0091
+     - 0.0043
+     - 0.0120
    * - Transistors at 5 mV, OUT rising and falling
-     - 1.316, 1.382 ns
-     - 1.971, 2.095 ns
-     - 1.114, 1.154 ns
+     - 0.989, 0.943 ns
+     - 1.509, 1.535 ns
+     - 0.803, 0.757 ns
    * - Model at 5 mV, OUT rising and falling
-     - 1.371, 1.380 ns
-     - 2.116, 2.077 ns
-     - 1.155, 1.156 ns
+     - 0.988, 1.030 ns
+     - 1.491, 1.573 ns
+     - 0.804, 0.832 ns
    * - error_pct (limit 20%)
-     - 4.2%
-     - 7.4%
-     - 3.7%
+     - 9.3%
+     - 2.5%
+     - 9.9%
 
-The model follows the slower output edge. Its unresolved band at ss_cold
-(inputs below about 2.6 mV left undecided at 45% duty) is wider than that
-of the extracted core, which still decides 1 mV after the falling edge, so
-the model is conservative there.
+The model takes one delay law for both output edges, so it lies within
+about 1% of the rising edge and up to 10% slower than the falling edge at
+tt and ff_hot. The nominal offset of -1.35 to -1.54 mV is that of the
+redrawn core's extracted wiring (design notes, section 12.1). By the
+fitted law at ss_cold, T0 + TAU ln(1 V/|v_od|) passes the 2.25 ns high
+phase only below about 37 uV, so the model's unresolved band there is now
+far narrower than the 2.6 mV of the previous core's fit (design notes,
+2.17); this is worked from the fitted figures, and the model's band was
+not compared again with the extracted core's.
 
 8. Inputs
 =========
@@ -533,8 +539,8 @@ the model is conservative there.
 
 The input pins carry the gates of the input pair through the series
 switches. The following table gives the reported figures of the input_cap
-and kick benches in the CI run of commit 7bc421e (extracted core,
-schematic switches).
+and kick benches in the CI run of commit 188e8f2 (extracted core, schematic
+switches).
 
 .. list-table::
    :header-rows: 1
@@ -543,14 +549,14 @@ schematic switches).
      - Worst
      - Where
    * - Input capacitance of one pin, 10 MHz, CLK low or high
-     - 160.4 fF
-     - ff_hot (140 to 160 fF over the corners)
+     - 140.9 fF
+     - ff_hot (120.9 to 140.9 fF over the corners)
    * - Kick on one pin through 1 kohm
-     - 68.4 mV
-     - ff_hot (31.7 mV at ss_cold)
+     - 59.1 mV
+     - ff_hot (28.0 mV at ss_cold)
    * - Kick across the pins through 1 kohm
-     - 2.3 mV
-     - ff_hot
+     - 1.25 mV
+     - ss_cold (0.91 mV at ff_hot)
 
 The kick is mostly common mode, so equal source impedances keep the trip
 point in place.
@@ -561,8 +567,8 @@ point in place.
 Calibration shorts the inputs to VCM through the shunt gates and never sees
 the sources. With INP through 1 kohm and INN through 10 ohm, the common-mode
 kick becomes differential, and the trip point after calibration moves by
-9.5 to 13.8 mV over the corners (unequal_sources bench, reported row, CI
-run of commit 7bc421e, extracted core). Sources must therefore be
+9.5 to 16.8 mV over the corners (unequal_sources bench, reported row, CI
+run of commit 188e8f2, extracted core). Sources must therefore be
 matched within a small fraction of 1 kohm, or the trip point must be
 calibrated out by the user's system.
 
@@ -643,8 +649,8 @@ Magic's full rules with no error and matches its schematic in LVS.
 doc/offset_samples.png, doc/trim_law.png and doc/delay_overdrive.png are
 generated by doc/plot_datasheet.py (`make plots`) from the figures that the
 benches printed in the run folder of `signoff run
-signoff/ember_latch.toml`, here the CI run of commit 7bc421e, and were not
-redrawn from the later run. The offset figure therefore shows the upper
-edge of the unresolved band, which the calibrate bench then reported. The
-layout picture is generated by layout/plot_layout.py (`make plot`) from the
-GDS.
+signoff/ember_latch.toml`, here the CI run of commit 188e8f2 (.ci/run on a
+clean clone, redrawn core extracted, schematic switches). The offset figure
+shows, after calibration, the edge of the unresolved band farther from
+zero, which the calibrate bench reports. The layout picture is generated by
+layout/plot_layout.py (`make plot`) from the GDS of the same commit.

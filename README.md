@@ -58,10 +58,11 @@ datasheet (section 5.4).
 The datasheet (doc/datasheet.rst) gives the macro's characteristics, its
 timing, the recalibration rule, the input range and the layout. The
 following table repeats its table of every row. The figures come from
-`signoff run signoff/ember_latch.toml -j 8` of commit 871ebb4 (8 cores)
-and `signoff run signoff/el_core.toml` of the same commit (SIGNOFF PASS);
-core_delay comes from `signoff sim` of its bench at ss_cold. "Extracted"
-means the drawn core's extracted netlist (capacitance only) with the
+`signoff run signoff/ember_latch.toml` and `signoff run
+signoff/el_core.toml` in the CI run of commit 188e8f2 (.ci/run on a clean
+clone, 8 cores, both SIGNOFF PASS; 30.2 min of wall time and 142
+core-minutes); core_delay comes from the el_core run at every corner (0.81
+to 1.55 ns). "Extracted" means the drawn core's extracted netlist (capacitance only) with the
 schematic input switches, at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C); the offsets come from 20
 fixed-seed mismatch samples at each corner.
@@ -77,7 +78,7 @@ fixed-seed mismatch samples at each corner.
 | Trim range, smaller sign (trim_range) | at least 25 mV | 33.0 mV | ss_cold (53.1 mV at most, ff_hot) | extracted |
 | Trim step, mean, reported (trim_lsb) | none | 2.20 to 3.54 mV | ss_cold to ff_hot | extracted |
 | Delay, CLK to OUT at 5 mV (delay) | at most 2.2 ns | 1.53 ns | ss_cold (0.80 ns at ff_hot) | extracted |
-| Delay of the drawn core alone (core_delay, el_core) | at most 2.2 ns | 1.55 ns | ss_cold | extracted, signoff sim |
+| Delay of the drawn core alone (core_delay, el_core) | at most 2.2 ns | 1.55 ns | ss_cold (0.81 ns at ff_hot) | extracted |
 | Active power at 200 MHz, worst trim code and input (power) | at most 120 uW | 98.7 uW | tt | extracted |
 | Power-down current (sleep_current) | at most 100 nA | 48.0 nA | ff_hot | extracted |
 | Input-referred noise, stretch (noise) | below 600 uV | 339 uV | ff_hot | schematic stage 1, .noise estimate |
@@ -123,8 +124,7 @@ The picture below shows the drawn core (doc/el_core_layout.png, made by
 `make plot` with layout/plot_layout.py from the GDS). The datasheet's
 curves (doc/delay_overdrive.png, doc/offset_samples.png, doc/trim_law.png)
 are made by `make plots` with doc/plot_datasheet.py from the printed
-figures of an earlier CI run on the previous core, which the datasheet
-names, and were not redrawn.
+figures of the CI run of commit 188e8f2.
 
 ![Drawn core](doc/el_core_layout.png)
 
