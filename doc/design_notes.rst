@@ -1102,8 +1102,9 @@ with /usr/bin/time -v around .ci/run. `signoff run signoff/ember_latch.toml`
 took 979 s for its spec check and 800 s for the three faults; the faults
 grew from 90 s because the trim_bit3_weight fault now runs trim_monotonic,
 the longest bench, at every corner. Both verdicts were SIGNOFF PASS. The
-run stays inside 30 minutes by 13 s, so a new bench of the size of
-trim_monotonic would take CI past it.
+run took 13 s more than 30 minutes, so CI has no room left for a new
+bench of the size of trim_monotonic; the faults, which now run half as long
+as the spec check, are the first place to look for time.
 
 11. Calibration controller bench
 ================================
