@@ -596,12 +596,15 @@ at 0.7 V and 1.3 V in every CI run; section 4 gives its figures.
 The controller goes through the stock OpenROAD flow on sky130hd (`make
 flow`, flow/run.sh), timed at the kit's ss_n40C_1v60 and ff_n40C_1v95
 Liberty with a 5% derate. comp is constrained with a maximum input delay of
-3.4 ns, above the slowest decision timed in the transistor runs (3.11 ns,
-function at ss_cold), and a minimum of 0.7 ns, under the
-fastest (0.76 ns, function at ff_hot, 300 mV). rst_n is released through
+3.4 ns, above the slowest decision timed in the transistor runs of the
+previous core (3.11 ns, function at ss_cold; the redrawn core is faster and
+this figure was not taken again), and a minimum of 0.7 ns, under the
+fastest of the same runs (0.76 ns, function at ff_hot, 300 mV), which was
+not taken again on the redrawn core either. rst_n is released through
 a two-flop synchroniser, and en and recal are timed as synchronous inputs
 (section 5.4). The following table gives the flow's figures in the CI run
-of commit b07c4c4.
+of commit b07c4c4; the controller has not changed since, and the CI run of
+commit 188e8f2 gave the same slacks.
 
 .. list-table::
    :header-rows: 1
@@ -621,9 +624,11 @@ of commit b07c4c4.
 
 The controller's self-checking bench (tb/el_cal_tb.sv, 197 cases) runs it
 in Icarus around the model with the fitted parameter sets of the three
-corners. It finds no failed check. Sixteen cases are listed as known misses
-of the residual bound near the top codes, where the uncompressed half unit
-exceeds half the local step; their residuals stay within 3.5 mV. Eighteen
+corners, refitted from the model runs of the redrawn core. It finds no
+failed check (`signoff run signoff/ember_latch.toml` in the CI run of
+commit 188e8f2). Five cases of the ff set are listed as known misses of the
+residual bound, where the uncompressed half unit exceeds half the local
+step; their residuals stay within 2.07 mV. Eighteen
 cases release rst_n, raise en or do both within 100 ps of a clock edge,
 and each is followed by a normal calibration. The reset test finds no
 unknown output.

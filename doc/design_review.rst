@@ -288,8 +288,11 @@ The controller bench on the fitted parameter sets gave the case below
      - None. One half unit cannot match a step that shrinks with the code.
        The budget holds with the half unit's shift in place of half the
        local step (1.716 + 0.4 + 1 mV at ff_hot, against 4 mV).
-     - Controller bench sweeps (logic_bench), 16 cases in
-       tb/known_misses.txt with their figures
+     - Controller bench sweeps (logic_bench): 16 cases in
+       tb/known_misses.txt on the previous core's parameter sets, 5 on the
+       redrawn core's (half unit 2.079 mV at ff_hot, worst residual
+       2.070 mV against a bound of 1.977 mV, decisions_ff), with their
+       figures
      - listed misses
 
 6. Findings on the drawn core
